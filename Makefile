@@ -1,0 +1,42 @@
+# euptrim: build, tests and sign-off. `make check` is what CI runs.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/euptrim.toml
+
+.PHONY: all rtl test main signoff check clean logic-bench reset-test
+
+all: rtl
+
+# the controller compiled for ngspice's d_cosim (Icarus); the decks load build/rtl/*.vvp
+rtl: build/rtl/euptrim_ctrl_cosim.vvp
+build/rtl/euptrim_ctrl_cosim.vvp: rtl/euptrim_ctrl_cosim.sv rtl/euptrim_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# the controller's self-checking bench and its reset test (Icarus); each prints its figure
+build/logic/tb_euptrim_ctrl.vvp: tests/logic/tb_euptrim_ctrl.sv rtl/euptrim_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+build/logic/tb_reset.vvp: tests/logic/tb_reset.sv rtl/euptrim_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+logic-bench: build/logic/tb_euptrim_ctrl.vvp
+	vvp -n $<
+reset-test: build/logic/tb_reset.vvp
+	vvp -n $<
+
+# the project's own measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole DAC with its controller calibrating itself at the typical corner
+main: rtl
+	signoff sim $(CONFIG) dacmain --corner tt --samples 0
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: rtl test signoff
+
+clean:
+	rm -rf build spec

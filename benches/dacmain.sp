@@ -1,0 +1,68 @@
+euptrim dacmain: the whole DAC with its controller, from power-up through calibration to five codes
+* Timeline (the same numbers stand in euptrim_meas/post.py, DACMAIN_*):
+*   0-20 us VDD ramps up; RST_N low until 30 us; CLK 20 kHz, rising edges at 50, 100, ... us, so the
+*   9th edge after RST_N's release is at 450 us; code 128 during calibration, then 4, 64, 128, 192,
+*   255, each held 30 us from 460 us. ripple (V p-p, default 0) adds a 1 MHz square on VDD from
+*   20 us to 450 us (reset through DONE).
+* Figures (post): done_cycles, trim_moves, offset_cal_mv, code_err_lsb, idd_ua, trim_word.
+.param ripple=0
+.model euptrim_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/euptrim_ctrl_cosim.vvp"]
+.include $ROOT/ip/euptrim.sp
+.include $ROOT/ip/eu_core.sp
+.include $ROOT/rtl/euptrim_ctrl.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies: VDD ramp plus the ripple square; 0.5 Ohm source resistance
+vvdd vdd_r 0 pwl(0 0 20u {vdd})
+vrip vdd_p vdd_r pulse({-ripple/2} {ripple/2} {ripple > 0 ? 20u : 1} 5n 5n 495n 1u 430)
+rvdd vdd_p vdd 0.5
+vdvdd dvdd 0 {dvdd}
+* VREF 2.4 V through 10 Ohm; IBIAS 10 uA from its own supply, 10 MOhm || 1 pF across it
+vvref vref_s 0 2.4
+rvref vref_s vref 10
+vibs ibs 0 {vdd}
+iib ibs ibias 10u
+rib ibs ibias 10meg
+cib ibs ibias 1p
+
+* logic inputs at DVDD level, 2 ns edges, through 200 Ohm
+vclk clk_s 0 pulse(0 {dvdd} 49.999u 2n 2n 24.998u 50u)
+rclk clk_s clk 200
+vrst rst_s 0 pwl(0 0 30u 0 30.002u {dvdd})
+rrst rst_s rst_n 200
+* code: 128 until 460 us, then 4, 64, 128, 192, 255 (30 us each)
+vd7 d7_s 0 pwl(0 {dvdd} 460u {dvdd} 460.002u 0 520u 0 520.002u {dvdd})
+vd6 d6_s 0 pwl(0 0 490u 0 490.002u {dvdd} 520u {dvdd} 520.002u 0 550u 0 550.002u {dvdd})
+vd5 d5_s 0 pwl(0 0 580u 0 580.002u {dvdd})
+vd4 d4_s 0 pwl(0 0 580u 0 580.002u {dvdd})
+vd3 d3_s 0 pwl(0 0 580u 0 580.002u {dvdd})
+vd2 d2_s 0 pwl(0 0 460u 0 460.002u {dvdd} 490u {dvdd} 490.002u 0 580u 0 580.002u {dvdd})
+vd1 d1_s 0 pwl(0 0 580u 0 580.002u {dvdd})
+vd0 d0_s 0 pwl(0 0 580u 0 580.002u {dvdd})
+rd7 d7_s d7 200
+rd6 d6_s d6 200
+rd5 d5_s d5 200
+rd4 d4_s d4 200
+rd3 d3_s d3 200
+rd2 d2_s d2 200
+rd1 d1_s d1 200
+rd0 d0_s d0 200
+
+* the IP: analog macro and its controller
+xdut vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal cmpclk cmp out euptrim
+xctrl clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal cmpclk done dvdd 0 euptrim_ctrl
+* load: 10 pF || 10 kOhm; the logic outputs see a small pin load
+cl out 0 10p
+rl out 0 10k
+cdone done 0 10f
+
+.save v(clk) v(rst_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+.save v(out) v(xdut.vlad) v(vref) v(dvdd) i(vvdd)
+.control
+tran 0.1u 610u
+linearize
+let idd = -i(vvdd)
+let vlad = v(xdut.vlad)
+wrdata dacmain.txt v(clk) v(rst_n) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(out) vlad v(vref) v(dvdd) idd
+.endc
+.end

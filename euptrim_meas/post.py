@@ -1,0 +1,125 @@
+"""Figures that the benches' decks leave as tables, computed after each run (signoff's `post`).
+
+    python3 -m euptrim_meas.post inl      reads $SIGNOFF_DIR/inl_codes.txt
+    python3 -m euptrim_meas.post trim     reads $SIGNOFF_DIR/trim_codes.txt
+    python3 -m euptrim_meas.post dacmain  reads $SIGNOFF_DIR/dacmain.txt
+    python3 -m euptrim_meas.post settle   reads $SIGNOFF_DIR/settle.txt
+
+Each prints 'name = number' lines in the unit of the locked row and exits non-zero when it cannot
+measure. The bench timing that dacmain and settle need is fixed here and in their decks alike
+(DACMAIN_* and SETTLE_* below), each stated once.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .linearity import linearity
+from .table import MeasureError, emit, read_records, read_wrdata
+from .trimsteps import trim_figures
+from . import waves
+
+# dacmain's timeline (benches/dacmain.sp): codes after DONE, each held CODE_HOLD from CODE_START
+DACMAIN_CODES = (4, 64, 128, 192, 255)
+DACMAIN_CODE_START = 460e-6
+DACMAIN_CODE_HOLD = 30e-6
+DACMAIN_IDD_WINDOW = 20e-6        # mean supply current over the last 20 us of code 128's window
+# settle's timeline (benches/settle.sp): code 4, up to 255 at SETTLE_UP, down to 4 at SETTLE_DOWN
+SETTLE_UP = 10e-6
+SETTLE_DOWN = 30e-6
+SETTLE_END = 50e-6
+SETTLE_EDGE_DELAY = 0.0           # time is counted from the code's edge at the pins
+
+
+def _dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(d)
+
+
+def post_inl(d):
+    r = read_records(d / "inl_codes.txt", ["code", "vout", "vref"])
+    if not np.allclose(r["code"], np.arange(4, 256)):
+        raise MeasureError("inl_codes.txt does not hold codes 4..255 in order")
+    lin = linearity(r["code"], r["vout"], float(np.mean(r["vref"])))
+    emit("inl_lsb", lin["inl_lsb"])
+    emit("dnl_lsb", lin["dnl_lsb"])
+    emit("offset_err_lsb", lin["offset_lsb"])
+    emit("gain_err_lsb", lin["gain_err_lsb"])
+    emit("fs_err_lsb", lin["fs_err_lsb"])
+
+
+def post_trim(d):
+    r = read_records(d / "trim_codes.txt", ["code", "half", "vout"])
+    code, half, vout = r["code"], r["half"], r["vout"]
+    h0 = half == 0
+    if not np.array_equal(code[h0], np.arange(64)):
+        raise MeasureError("trim_codes.txt lacks codes 0..63 with h = 0")
+    c63 = vout[(code == 63) & (half == 1)]
+    c31 = vout[(code == 31) & (half == 1)]
+    if c63.size != 1 or c31.size != 1:
+        raise MeasureError("trim_codes.txt lacks c63 h1 or c31 h1")
+    f = trim_figures(vout[h0], c63[0], c31[0])
+    emit("span_neg_mv", 1e3 * f["span_neg"])
+    emit("span_pos_mv", 1e3 * f["span_pos"])
+    emit("step_max_mv", 1e3 * f["step_max"])
+    emit("half_mv", 1e3 * f["half"])
+    emit("monotonic", 1.0 if f["monotonic"] else 0.0)
+
+
+def post_dacmain(d):
+    names = ["clk", "rst_n", "done", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
+             "trim6", "out", "vlad", "vref", "dvdd", "idd"]
+    t, w = read_wrdata(d / "dacmain.txt", names)
+    level = 0.5 * float(np.median(w["dvdd"]))
+    emit("done_cycles", waves.done_cycles(t, w["clk"], w["rst_n"], w["done"], level))
+    t_done = waves.first_crossing(t, w["done"], level)
+    bits = [w[f"trim{k}"] for k in range(7)]
+    if t_done is None:
+        raise MeasureError("DONE never rose: no calibrated figure can be taken")
+    # the word is read from 1 us after DONE, past the output buffers' edges
+    emit("trim_moves", waves.word_changes(t, bits, level, t_done + 1e-6))
+    word = int(waves.word(bits, level)[-1])
+    emit("trim_word", word)
+    errs = []
+    for k, code in enumerate(DACMAIN_CODES):
+        t_end = DACMAIN_CODE_START + (k + 1) * DACMAIN_CODE_HOLD - 0.5e-6
+        vref = waves.value_at(t, w["vref"], t_end)
+        vout = waves.value_at(t, w["out"], t_end)
+        errs.append(abs(vout - code * vref / 256) / (vref / 256))
+        if code == 128:
+            vlad = waves.value_at(t, w["vlad"], t_end)
+            emit("offset_cal_mv", 1e3 * abs(vout - vlad))
+            emit("idd_ua", 1e6 * waves.mean_over(t, w["idd"], t_end - DACMAIN_IDD_WINDOW, t_end))
+    emit("code_err_lsb", max(errs))
+
+
+def post_settle(d):
+    t, w = read_wrdata(d / "settle.txt", ["out", "vref"])
+    lsb = float(np.median(w["vref"])) / 256
+    up = waves.settle_time(t, w["out"], SETTLE_UP, SETTLE_DOWN, 0.5 * lsb)
+    down = waves.settle_time(t, w["out"], SETTLE_DOWN, SETTLE_END, 0.5 * lsb)
+    emit("settle_up_us", 1e6 * up)
+    emit("settle_down_us", 1e6 * down)
+    emit("settle_us", 1e6 * max(up, down))
+
+
+POSTS = {"inl": post_inl, "trim": post_trim, "dacmain": post_dacmain, "settle": post_settle}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: python3 -m euptrim_meas.post {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    try:
+        POSTS[argv[1]](_dir())
+    except MeasureError as exc:
+        print(f"measurement failed: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
