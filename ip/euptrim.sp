@@ -30,7 +30,7 @@ xdiv vref vmid vtrim vsw vss eu_middiv
 xbias ibias vbp vbpc vbnc itref vdd vss eu_bias
 * the buffer with its trim
 xcore inp inn out vsw vmid vtrim th0 th1 th2 th3 th4 th5 tn0 tn1 tn2 tn3 tn4 tn5 th6 tn6
-+ itref vbp vbpc vbnc vdd vss eu_core
++ itref ibias vbp vbpc vbnc vdd vss eu_core
 * calibration switches, comparator and its down-shifter (qb inverted back to CMP = q)
 xsw vlad vmid out inp inn calh calbh valid vdd vss eu_calsw
 xcmp out vmid clkh q qb valid vdd vss eu_comp
