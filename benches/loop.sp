@@ -8,12 +8,17 @@ euptrim loop: the buffer's unity-gain loop gain by voltage injection in the S3 p
 * hand-over, VSW measured first): pm_deg (the worst), ugf_hz (the least), a0_db (the least at 10 Hz).
 .include $ROOT/benches/common/supplies.inc
 .include $ROOT/benches/common/code_dc.inc
-* trim at the balanced code (c = 31: t5 low, h high), RUN
-vth th 0 {vdd}
-vtl tn 0 0
-vcal cal 0 0
-vcalb calb 0 {vdd}
-vclk clkh 0 0
+* trim at the balanced code (c = 31: t5 low, h high), RUN (CAL = 0, CMPCLK = 0): DVDD-level pins
+* through 200 Ohm into eu_lsup, as the macro drives them (one shifter serves the bits that are alike)
+vtrs trs 0 {dvdd}
+rtrs trs tin 200
+xlst tin th tn dvdd vdd 0 eu_lsup
+vcals cals 0 0
+rcals cals calin 200
+xlscal calin cal calb dvdd vdd 0 eu_lsup
+vcks cks 0 0
+rcks cks ckin 200
+xlsclk ckin clkh clkbh dvdd vdd 0 eu_lsup
 xlsd0 d0 dh0 dn0 dvdd vdd 0 eu_lsup
 xlsd1 d1 dh1 dn1 dvdd vdd 0 eu_lsup
 xlsd2 d2 dh2 dn2 dvdd vdd 0 eu_lsup
@@ -26,7 +31,7 @@ xlad vref dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vlad v
 xdiv vref vmid vtrim vsw 0 eu_middiv
 xbias ibias vbp vbpc vbnc itref vdd 0 eu_bias
 xcore inp inn_op out vsw vmid vtrim th th th th th tn tn tn tn tn tn th th tn
-+ itref vbp vbpc vbnc vdd 0 eu_core
++ itref ibias vbp vbpc vbnc vdd 0 eu_core
 xsw vlad vmid out inp inn_sw cal calb valid vdd 0 eu_calsw
 xcmp out vmid clkh q qb valid vdd 0 eu_comp
 vinj inn_op inn_sw dc 0 ac 1
@@ -40,15 +45,17 @@ let dv = v(dvdd)
 set hi = "$&dv"
 let vs = v(vsw)
 let vr = v(vref)
+set vsv = "$&vs"
+set vrv = "$&vr"
 setplot const
 * the six codes: 16, 128, 240 and the hand-over
 let codes = vector(6)
 let codes[0] = 16
 let codes[1] = 128
 let codes[2] = 240
-let codes[3] = floor(256*(vs - 0.15)/vr + 0.5)
-let codes[4] = floor(256*vs/vr + 0.5)
-let codes[5] = floor(256*(vs + 0.15)/vr + 0.5)
+let codes[3] = floor(256*($vsv - 0.15)/$vrv + 0.5)
+let codes[4] = floor(256*$vsv/$vrv + 0.5)
+let codes[5] = floor(256*($vsv + 0.15)/$vrv + 0.5)
 let pm_min = 1000
 let ugf_min = 1e12
 let a0_min = 1000

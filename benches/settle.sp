@@ -24,7 +24,7 @@ rd3 d3_s d3 200
 rd2 d2_s d2 200
 rd1 d1_s d1 200
 rd0 d0_s d0 200
-.save v(out) v(vref)
+.save v(out) v(vref) v(dvdd)
 .control
 .include $ROOT/benches/common/balanced.ctl
 tran 2n 50u
