@@ -4,6 +4,7 @@ euptrim psrr: rejection of a VDD tone at mid-code, RUN, closed loop, load on
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc
 .include $ROOT/benches/common/code_dc.inc
+.include $ROOT/benches/common/trim_dc.inc
 .include $ROOT/benches/common/macro.inc
 .control
 .include $ROOT/benches/common/balanced.ctl

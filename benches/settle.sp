@@ -6,6 +6,7 @@ euptrim settle: full-scale steps, code 4 -> 255 at 10 us -> 4 at 30 us, 2 ns edg
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc
+.include $ROOT/benches/common/trim_dc.inc
 .include $ROOT/benches/common/macro.inc
 * code 4 -> 255 -> 4: d2 stays high, every other bit steps
 vd7 d7_s 0 pwl(0 0 10u 0 10.002u {dvdd} 30u {dvdd} 30.002u 0)

@@ -8,6 +8,7 @@ euptrim trimdc: the calibration's search as DC operating points, then RUN at cod
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc
 .include $ROOT/benches/common/code_dc.inc
+.include $ROOT/benches/common/trim_dc.inc
 .include $ROOT/benches/common/macro.inc
 .control
 .include $ROOT/benches/common/sar_search.ctl

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .linearity import linearity
-from .table import MeasureError, emit, read_records, read_wrdata
+from .table import MeasureError, emit, read_wrdata
 from .trimsteps import trim_figures
 from . import waves
 
@@ -29,7 +29,6 @@ DACMAIN_IDD_WINDOW = 20e-6        # mean supply current over the last 20 us of c
 SETTLE_UP = 10e-6
 SETTLE_DOWN = 30e-6
 SETTLE_END = 50e-6
-SETTLE_EDGE_DELAY = 0.0           # time is counted from the code's edge at the pins
 
 
 def _dir():
@@ -40,10 +39,10 @@ def _dir():
 
 
 def post_inl(d):
-    r = read_records(d / "inl_codes.txt", ["code", "vout", "vref"])
-    if not np.allclose(r["code"], np.arange(4, 256)):
+    code, w = read_wrdata(d / "inl_codes.txt", ["vout", "vref"])
+    if code.size != 252 or not np.allclose(code, np.arange(4, 256), rtol=0, atol=1e-6):
         raise MeasureError("inl_codes.txt does not hold codes 4..255 in order")
-    lin = linearity(r["code"], r["vout"], float(np.mean(r["vref"])))
+    lin = linearity(code, w["vout"], float(np.mean(w["vref"])))
     emit("inl_lsb", lin["inl_lsb"])
     emit("dnl_lsb", lin["dnl_lsb"])
     emit("offset_err_lsb", lin["offset_lsb"])
@@ -52,16 +51,13 @@ def post_inl(d):
 
 
 def post_trim(d):
-    r = read_records(d / "trim_codes.txt", ["code", "half", "vout"])
-    code, half, vout = r["code"], r["half"], r["vout"]
-    h0 = half == 0
-    if not np.array_equal(code[h0], np.arange(64)):
-        raise MeasureError("trim_codes.txt lacks codes 0..63 with h = 0")
-    c63 = vout[(code == 63) & (half == 1)]
-    c31 = vout[(code == 31) & (half == 1)]
-    if c63.size != 1 or c31.size != 1:
-        raise MeasureError("trim_codes.txt lacks c63 h1 or c31 h1")
-    f = trim_figures(vout[h0], c63[0], c31[0])
+    # index 0..63: c = index, h = 0; 64: c = 63, h = 1; 65: c = 31, h = 1 (benches/common/trim_sweep.inc)
+    index, w = read_wrdata(d / "trim_codes.txt", ["vout"])
+    if index.size != 66 or not np.allclose(index, np.arange(66), rtol=0, atol=1e-6):
+        raise MeasureError("trim_codes.txt does not hold the indices 0..65 in order")
+    vout = w["vout"]
+    h0, c63, c31 = vout[:64], vout[64:65], vout[65:66]
+    f = trim_figures(h0, c63[0], c31[0])
     emit("span_neg_mv", 1e3 * f["span_neg"])
     emit("span_pos_mv", 1e3 * f["span_pos"])
     emit("step_max_mv", 1e3 * f["step_max"])

@@ -48,29 +48,3 @@ def emit(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name}: non-finite figure {value}")
     print(f"{name} = {value:.6g}")
-
-
-def read_records(path, names):
-    """Read ngspice `print a b >> file` output: lines 'name = value', one record per group of
-    len(names) lines in the order given. Returns {name: array}. A missing, misordered or garbled
-    line, or an incomplete last record, is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if not lines or len(lines) % len(names):
-        raise MeasureError(f"{path}: {len(lines)} lines is not a whole number of records")
-    out = {n: [] for n in names}
-    for lineno, line in enumerate(lines):
-        want = names[lineno % len(names)]
-        parts = line.split("=")
-        if len(parts) != 2 or parts[0].strip() != want:
-            raise MeasureError(f"{path}:{lineno + 1}: expected '{want} = value', got '{line}'")
-        try:
-            value = float(parts[1])
-        except ValueError as exc:
-            raise MeasureError(f"{path}:{lineno + 1}: not a number") from exc
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{lineno + 1}: non-finite value")
-        out[want].append(value)
-    return {n: np.array(v) for n, v in out.items()}

@@ -1,35 +1,10 @@
 """Reading bench tables: good files parse, missing or garbled ones fail."""
 import pytest
 
-from euptrim_meas.table import MeasureError, emit, read_records, read_wrdata
-
-
-def test_records(tmp_path):
-    p = tmp_path / "r.txt"
-    p.write_text("code = 4.0\nvout = 3.75e-02\ncode = 5.0\nvout = 4.6875e-02\n")
-    r = read_records(p, ["code", "vout"])
-    assert list(r["code"]) == [4.0, 5.0]
-    assert r["vout"][1] == pytest.approx(0.046875)
-
-
-@pytest.mark.parametrize("text", [
-    "",                                           # empty
-    "code = 4.0\nvout = 1.0\ncode = 5.0\n",       # incomplete record
-    "vout = 1.0\ncode = 4.0\n",                   # misordered
-    "code = 4.0\nvout = abc\n",                   # not a number
-    "code = 4.0\nvout = nan\n",                   # non-finite
-    "code = 4.0\nvout 1.0\n",                     # no '='
-])
-def test_bad_records_fail(tmp_path, text):
-    p = tmp_path / "r.txt"
-    p.write_text(text)
-    with pytest.raises(MeasureError):
-        read_records(p, ["code", "vout"])
+from euptrim_meas.table import MeasureError, emit, read_wrdata
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        read_records(tmp_path / "none.txt", ["a"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "none.txt", ["a"])
 

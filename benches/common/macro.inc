@@ -1,21 +1,7 @@
-* The euptrim macro with TRIM, CAL and CMPCLK on a DC source at DVDD level through 200 Ohm, for benches
+* The euptrim macro with CAL and CMPCLK on DC sources at DVDD level through 200 Ohm, for benches
 * that step the pins with `alter` between operating points or hold them through a small-signal run.
-* Start: CAL = 1, CMPCLK = 0 (valid = 0: open loop in CAL), TRIM c = 32, h = 0 (bit 5 on
-* trial, as after reset). Load: 10 pF || 10 kOhm on OUT.
-vt6 t6_s 0 0
-vt5 t5_s 0 {dvdd}
-vt4 t4_s 0 0
-vt3 t3_s 0 0
-vt2 t2_s 0 0
-vt1 t1_s 0 0
-vt0 t0_s 0 0
-rt6 t6_s t6 200
-rt5 t5_s t5 200
-rt4 t4_s t4 200
-rt3 t3_s t3 200
-rt2 t2_s t2 200
-rt1 t1_s t1 200
-rt0 t0_s t0 200
+* Start: CAL = 1, CMPCLK = 0 (valid = 0: open loop in CAL). The TRIM pins come from trim_dc.inc or
+* trim_sweep.inc, the code pins from code_dc.inc or code_sweep.inc. Load: 10 pF || 10 kOhm on OUT.
 vcal cal_s 0 {dvdd}
 rcal cal_s cal 200
 vcck cck_s 0 0

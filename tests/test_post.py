@@ -1,0 +1,72 @@
+"""The benches' post-processing end to end: tables with a known answer give it, and a missing or
+garbled table makes the command fail (exit 1), so signoff sees no figure."""
+import numpy as np
+import pytest
+
+from euptrim_meas import post
+
+
+def write_wrdata(path, scale, *cols):
+    rows = [" ".join(f"{x:.9e} {c[i]:.9e}" for c in cols for x in [scale[i]]) for i in range(len(scale))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run(monkeypatch, tmp_path, which, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rc = post.main(["post", which])
+    out = capsys.readouterr().out
+    figs = {}
+    for line in out.splitlines():
+        name, value = line.split("=")
+        figs[name.strip()] = float(value)
+    return rc, figs
+
+
+def test_inl_known_bow(monkeypatch, tmp_path, capsys):
+    code = np.arange(4, 256)
+    lsb = 2.4 / 256
+    # a parabolic bow of 0.4 LSB at mid-range on top of an ideal ramp, plus an offset of 2 LSB
+    x = (code - 4) / 251
+    vout = code * lsb + 2 * lsb + 1.6 * lsb * x * (1 - x)
+    write_wrdata(tmp_path / "inl_codes.txt", code.astype(float), vout, np.full(code.size, 2.4))
+    rc, f = run(monkeypatch, tmp_path, "inl", capsys)
+    assert rc == 0
+    assert f["inl_lsb"] == pytest.approx(0.4, abs=0.002)
+    assert f["offset_err_lsb"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_trim_known_step(monkeypatch, tmp_path, capsys):
+    s = 0.5e-3
+    c = np.arange(64)
+    vout = np.concatenate([1.2 - (c - 31.5) * s, [1.2 - 32 * s, 1.2]])
+    write_wrdata(tmp_path / "trim_codes.txt", np.arange(66.0), vout)
+    rc, f = run(monkeypatch, tmp_path, "trim", capsys)
+    assert rc == 0
+    assert f["span_neg_mv"] == pytest.approx(15.75, abs=1e-6)
+    assert f["span_pos_mv"] == pytest.approx(16.0, abs=1e-6)
+    assert f["step_max_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert f["half_mv"] == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("which", ["inl", "trim", "dacmain", "settle"])
+def test_missing_table_fails(monkeypatch, tmp_path, capsys, which):
+    rc, f = run(monkeypatch, tmp_path, which, capsys)
+    assert rc == 1 and f == {}
+
+
+def test_inl_short_table_fails(monkeypatch, tmp_path, capsys):
+    code = np.arange(4, 200)
+    write_wrdata(tmp_path / "inl_codes.txt", code.astype(float), code * 0.0094, np.full(code.size, 2.4))
+    rc, f = run(monkeypatch, tmp_path, "inl", capsys)
+    assert rc == 1 and f == {}
+
+
+def test_trim_garbled_table_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "trim_codes.txt").write_text("0 1.2\n1 x\n")
+    rc, f = run(monkeypatch, tmp_path, "trim", capsys)
+    assert rc == 1 and f == {}
+
+
+def test_no_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "inl"]) == 1
