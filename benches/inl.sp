@@ -1,17 +1,22 @@
-euptrim inl: calibration by trimdc's search, then codes 4..255 as a DC sweep in RUN
-* Writes inl_codes.txt (wrdata over the code: V(OUT), V(VREF pin)); euptrim_meas.post inl computes
+euptrim inl: calibration by trimdc's search, then codes 4..255 as a staircase in RUN
+* Writes inl_codes.txt (wrdata over time: the D pins, V(OUT), V(VREF pin), DVDD); euptrim_meas.post
+* inl reads OUT at the end of each code's 1 us hold, checks the pins' code there, and computes
 * endpoint INL and DNL over codes 4..255, and offset, gain and full-scale error.
+* A staircase transient and not 252 operating points: each code change flips level-shifter latches,
+* which a DC solution reaches only by gmin stepping, and a point whose solution fails falls back to a
+* transient operating point (seen in a first cut as a DC sweep). 1 us a code is over three times
+* the full-scale settling time (settle bench), and no code step is larger.
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc
-.include $ROOT/benches/common/code_sweep.inc
+.include $ROOT/benches/common/inl_staircase.inc
 .include $ROOT/benches/common/trim_dc.inc
 .include $ROOT/benches/common/macro.inc
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(vref) v(dvdd)
 .control
-set numdgt=10
 .include $ROOT/benches/common/sar_search.ctl
 alter vcal dc = 0
-dc vcode 4 255 1
-wrdata inl_codes.txt v(out) v(vref)
+tran 10n 252u
+wrdata inl_codes.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(vref) v(dvdd)
 .endc
 .end

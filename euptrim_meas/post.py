@@ -25,6 +25,9 @@ DACMAIN_CODES = (4, 64, 128, 192, 255)
 DACMAIN_CODE_START = 460e-6
 DACMAIN_CODE_HOLD = 30e-6
 DACMAIN_IDD_WINDOW = 20e-6        # mean supply current over the last 20 us of code 128's window
+# inl's staircase (benches/common/inl_staircase.inc): code c held INL_HOLD from (c - INL_FIRST) INL_HOLD
+INL_FIRST = 4
+INL_HOLD = 1e-6
 # settle's timeline (benches/settle.sp): code 4, up to 255 at SETTLE_UP, down to 4 at SETTLE_DOWN
 SETTLE_UP = 10e-6
 SETTLE_DOWN = 30e-6
@@ -39,10 +42,19 @@ def _dir():
 
 
 def post_inl(d):
-    code, w = read_wrdata(d / "inl_codes.txt", ["vout", "vref"])
-    if code.size != 252 or not np.allclose(code, np.arange(4, 256), rtol=0, atol=1e-6):
-        raise MeasureError("inl_codes.txt does not hold codes 4..255 in order")
-    lin = linearity(code, w["vout"], float(np.mean(w["vref"])))
+    pins = [f"d{k}" for k in range(8)]
+    t, w = read_wrdata(d / "inl_codes.txt", pins + ["vout", "vref", "dvdd"])
+    code = np.arange(INL_FIRST, 256)
+    t_read = (code - INL_FIRST + 1) * INL_HOLD - 0.02 * INL_HOLD    # the end of each code's hold
+    if t[-1] < t_read[-1]:
+        raise MeasureError(f"inl_codes.txt ends at {t[-1]:.3g} s, before the last code was read")
+    level = 0.5 * float(np.median(w["dvdd"]))
+    seen = sum((np.array([waves.value_at(t, w[p], x) for x in t_read]) > level).astype(int) << k
+               for k, p in enumerate(pins))
+    if not np.array_equal(seen, code):
+        raise MeasureError("inl_codes.txt: the D pins do not step through codes 4..255")
+    vout = np.array([waves.value_at(t, w["vout"], x) for x in t_read])
+    lin = linearity(code, vout, float(np.mean(w["vref"])))
     emit("inl_lsb", lin["inl_lsb"])
     emit("dnl_lsb", lin["dnl_lsb"])
     emit("offset_err_lsb", lin["offset_lsb"])

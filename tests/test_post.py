@@ -22,13 +22,24 @@ def run(monkeypatch, tmp_path, which, capsys):
     return rc, figs
 
 
+def write_staircase(path, vout_of_code, last=255):
+    """inl_codes.txt as the inl bench writes it: each code held 1 us, three samples a hold."""
+    code = np.repeat(np.arange(4, last + 1), 3)
+    t = (code - 4 + np.tile([0.005, 0.5, 0.99], last - 3)) * post.INL_HOLD
+    pins = [1.2 * ((code >> k) & 1) for k in range(8)]
+    cols = pins + [vout_of_code(code), np.full(t.size, 2.4), np.full(t.size, 1.2)]
+    write_wrdata(path, t, *cols)
+
+
 def test_inl_known_bow(monkeypatch, tmp_path, capsys):
-    code = np.arange(4, 256)
     lsb = 2.4 / 256
-    # a parabolic bow of 0.4 LSB at mid-range on top of an ideal ramp, plus an offset of 2 LSB
-    x = (code - 4) / 251
-    vout = code * lsb + 2 * lsb + 1.6 * lsb * x * (1 - x)
-    write_wrdata(tmp_path / "inl_codes.txt", code.astype(float), vout, np.full(code.size, 2.4))
+
+    def vout(code):
+        # a parabolic bow of 0.4 LSB at mid-range on an ideal ramp, plus an offset of 2 LSB
+        x = (code - 4) / 251
+        return code * lsb + 2 * lsb + 1.6 * lsb * x * (1 - x)
+
+    write_staircase(tmp_path / "inl_codes.txt", vout)
     rc, f = run(monkeypatch, tmp_path, "inl", capsys)
     assert rc == 0
     assert f["inl_lsb"] == pytest.approx(0.4, abs=0.002)
@@ -55,8 +66,18 @@ def test_missing_table_fails(monkeypatch, tmp_path, capsys, which):
 
 
 def test_inl_short_table_fails(monkeypatch, tmp_path, capsys):
-    code = np.arange(4, 200)
-    write_wrdata(tmp_path / "inl_codes.txt", code.astype(float), code * 0.0094, np.full(code.size, 2.4))
+    write_staircase(tmp_path / "inl_codes.txt", lambda c: c * 0.0094, last=200)
+    rc, f = run(monkeypatch, tmp_path, "inl", capsys)
+    assert rc == 1 and f == {}
+
+
+def test_inl_wrong_code_fails(monkeypatch, tmp_path, capsys):
+    write_staircase(tmp_path / "inl_codes.txt", lambda c: c * 0.0094)
+    text = (tmp_path / "inl_codes.txt").read_text().splitlines()
+    fields = text[302].split()
+    fields[1] = "0.0" if float(fields[1]) > 0.6 else "1.2"     # bit 0 flipped at the end of one hold
+    text[302] = " ".join(fields)
+    (tmp_path / "inl_codes.txt").write_text("\n".join(text) + "\n")
     rc, f = run(monkeypatch, tmp_path, "inl", capsys)
     assert rc == 1 and f == {}
 
