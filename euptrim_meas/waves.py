@@ -37,8 +37,15 @@ def done_cycles(t, clk, rst_n, done, level):
     edges = edges[edges > t_rel]
     if t_done is None:
         return int(edges.size) + 1
-    # DONE follows its edge after a short logic delay; the edge that raised it is the last before it
-    return int(np.count_nonzero(edges <= t_done))
+    # DONE is registered on a rising edge, so the edge that raised it is the one nearest to it: the
+    # controller acts at its input threshold, and DONE may cross the measuring level a little
+    # before CLK does. Every edge up to half a period after DONE counts; a DONE raised between
+    # edges counts the next edge too, which can only make the figure larger.
+    if edges.size >= 2:
+        half = 0.5 * float(np.median(np.diff(edges)))
+    else:
+        half = 0.0
+    return int(np.count_nonzero(edges <= t_done + half))
 
 
 def word(bits, level):

@@ -32,6 +32,8 @@ def test_done_cycles_counts_edges_from_release():
     assert waves.done_cycles(T, clk, step(30e-6), step(450.05e-6), HI / 2) == 9
     # released after the first edge: DONE after the 10th edge counts 9 too
     assert waves.done_cycles(T, clk, step(60e-6), step(500.05e-6), HI / 2) == 9
+    # DONE crossing the level just before CLK does still belongs to the 9th edge
+    assert waves.done_cycles(T, clk, step(30e-6), step(449.99e-6), HI / 2) == 9
     # late DONE counts more, never fewer
     assert waves.done_cycles(T, clk, step(30e-6), step(500.05e-6), HI / 2) == 10
 
