@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/euptrim.toml
 
-.PHONY: all rtl test main signoff check clean logic-bench reset-test
+.PHONY: all rtl test main signoff check clean logic-bench reset-test benches dacmain-draws lsup-sf
 
 all: rtl
 
@@ -30,8 +30,21 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole DAC with its controller calibrating itself at the typical corner
+# (prints done_cycles, trim_word, offset_cal_mv, code_err_lsb and idd_ua)
 main: rtl
-	signoff sim $(CONFIG) dacmain --corner tt --samples 0
+	signoff sim $(CONFIG) dacmain --corner tt --samples 0 --at ripple=0
+
+# generated bench inputs (committed with their generator)
+benches: benches/common/inl_staircase.inc
+benches/common/inl_staircase.inc: benches/gen_inl_staircase.py euptrim_meas/post.py
+	$(PYTHON) benches/gen_inl_staircase.py
+
+# recorded runs outside CI
+CORNER ?= tt
+dacmain-draws: rtl
+	$(PYTHON) scripts/dacmain_draws.py $(CORNER)
+lsup-sf:
+	scripts/lsup_sf.sh
 
 signoff: rtl
 	signoff run $(CONFIG)
