@@ -3,9 +3,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/euptrim.toml
 
-.PHONY: all rtl test main signoff check clean logic-bench reset-test benches dacmain-draws lsup-sf
+
+.PHONY: all setup rtl test main signoff check clean logic-bench reset-test benches dacmain-draws lsup-sf
 
 all: rtl
+
+# Python packages that the measurement code imports (numpy) and its tests (pytest)
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # the controller compiled for ngspice's d_cosim (Icarus); the decks load build/rtl/*.vvp
 rtl: build/rtl/euptrim_ctrl_cosim.vvp
@@ -31,7 +36,7 @@ test:
 
 # the main job: the whole DAC with its controller calibrating itself at the typical corner
 # (prints done_cycles, trim_word, offset_cal_mv, code_err_lsb and idd_ua)
-main: rtl
+main: setup rtl
 	signoff sim $(CONFIG) dacmain --corner tt --samples 0 --at ripple=0
 
 # generated bench inputs (committed with their generator)
@@ -49,7 +54,7 @@ lsup-sf:
 signoff: rtl
 	signoff run $(CONFIG)
 
-check: rtl test signoff
+check: setup rtl benches test signoff
 
 clean:
 	rm -rf build spec

@@ -1,14 +1,16 @@
-* eu_middiv: rppd divider of VREF: vmid = 0.5 VREF, vtrim = vmid - VREF/120, vsw = 80/120 VREF.
+* eu_middiv: rppd divider of VREF: vmid = 0.5 VREF, vtrim = vmid - VREF/120, vsw = 90/120 VREF.
 * 120 equal units (rppd W=2u L=14u, ~1.9 kOhm with heads; each its own instance, so the ratios hold
-* whatever the PCell's head resistance and the corner): vref-vsw 40, vsw-vmid 20, vmid-vtrim 1,
+* whatever the PCell's head resistance and the corner): vref-vsw 30, vsw-vmid 30, vmid-vtrim 1,
 * vtrim-vss 59. Total ~230 kOhm -> ~10 uA from 2.4 V (budget 25 uA).
-* dV = VREF/120 = 20 mV sets the trim step (s = 3 dV / 128, see eu_trimref); vsw moves in 20 mV
-* steps by moving its tap (the op-amp may ask for another value).
+* dV = VREF/120 = 20 mV sets the trim step (s = 3.5 dV / 128, see eu_trimref). vsw = 1.8 V (0.75
+* VREF, not the plan's 0.67): eu_opamp's current switch needs it there so that the N pair carries under
+* 1% of the tail at VMID at ff 105 C while the hand-over still ends with the P tail saturated at ss
+* 3.0 V -40 C (eu_opamp's comment); it moves in 20 mV steps by moving its tap.
 * vmid: 3 pF MIM against the comparator's kickback: Thevenin 30 units ~ 57 kOhm, tau ~ 0.17 us,
 * so a kick settles to 0.1 mV in ~1.5 us (< 5 us). vtrim gets the same cap and the same Thevenin
 * resistance, so a disturbance on VREF moves vmid and vtrim alike and dV holds.
 .subckt eu_middiv vref vmid vtrim vsw vss
-* vref to vsw: 40 units
+* vref to vsw: 30 units
 xr001 vref a1 vss rppd w=2u l=14u
 xr002 a1 a2 vss rppd w=2u l=14u
 xr003 a2 a3 vss rppd w=2u l=14u
@@ -38,38 +40,38 @@ xr026 a25 a26 vss rppd w=2u l=14u
 xr027 a26 a27 vss rppd w=2u l=14u
 xr028 a27 a28 vss rppd w=2u l=14u
 xr029 a28 a29 vss rppd w=2u l=14u
-xr030 a29 a30 vss rppd w=2u l=14u
-xr031 a30 a31 vss rppd w=2u l=14u
-xr032 a31 a32 vss rppd w=2u l=14u
-xr033 a32 a33 vss rppd w=2u l=14u
-xr034 a33 a34 vss rppd w=2u l=14u
-xr035 a34 a35 vss rppd w=2u l=14u
-xr036 a35 a36 vss rppd w=2u l=14u
-xr037 a36 a37 vss rppd w=2u l=14u
-xr038 a37 a38 vss rppd w=2u l=14u
-xr039 a38 a39 vss rppd w=2u l=14u
-xr040 a39 vsw vss rppd w=2u l=14u
-* vsw to vmid: 20 units
-xr041 vsw b1 vss rppd w=2u l=14u
-xr042 b1 b2 vss rppd w=2u l=14u
-xr043 b2 b3 vss rppd w=2u l=14u
-xr044 b3 b4 vss rppd w=2u l=14u
-xr045 b4 b5 vss rppd w=2u l=14u
-xr046 b5 b6 vss rppd w=2u l=14u
-xr047 b6 b7 vss rppd w=2u l=14u
-xr048 b7 b8 vss rppd w=2u l=14u
-xr049 b8 b9 vss rppd w=2u l=14u
-xr050 b9 b10 vss rppd w=2u l=14u
-xr051 b10 b11 vss rppd w=2u l=14u
-xr052 b11 b12 vss rppd w=2u l=14u
-xr053 b12 b13 vss rppd w=2u l=14u
-xr054 b13 b14 vss rppd w=2u l=14u
-xr055 b14 b15 vss rppd w=2u l=14u
-xr056 b15 b16 vss rppd w=2u l=14u
-xr057 b16 b17 vss rppd w=2u l=14u
-xr058 b17 b18 vss rppd w=2u l=14u
-xr059 b18 b19 vss rppd w=2u l=14u
-xr060 b19 vmid vss rppd w=2u l=14u
+xr030 a29 vsw vss rppd w=2u l=14u
+* vsw to vmid: 30 units
+xr031 vsw b1 vss rppd w=2u l=14u
+xr032 b1 b2 vss rppd w=2u l=14u
+xr033 b2 b3 vss rppd w=2u l=14u
+xr034 b3 b4 vss rppd w=2u l=14u
+xr035 b4 b5 vss rppd w=2u l=14u
+xr036 b5 b6 vss rppd w=2u l=14u
+xr037 b6 b7 vss rppd w=2u l=14u
+xr038 b7 b8 vss rppd w=2u l=14u
+xr039 b8 b9 vss rppd w=2u l=14u
+xr040 b9 b10 vss rppd w=2u l=14u
+xr041 b10 b11 vss rppd w=2u l=14u
+xr042 b11 b12 vss rppd w=2u l=14u
+xr043 b12 b13 vss rppd w=2u l=14u
+xr044 b13 b14 vss rppd w=2u l=14u
+xr045 b14 b15 vss rppd w=2u l=14u
+xr046 b15 b16 vss rppd w=2u l=14u
+xr047 b16 b17 vss rppd w=2u l=14u
+xr048 b17 b18 vss rppd w=2u l=14u
+xr049 b18 b19 vss rppd w=2u l=14u
+xr050 b19 b20 vss rppd w=2u l=14u
+xr051 b20 b21 vss rppd w=2u l=14u
+xr052 b21 b22 vss rppd w=2u l=14u
+xr053 b22 b23 vss rppd w=2u l=14u
+xr054 b23 b24 vss rppd w=2u l=14u
+xr055 b24 b25 vss rppd w=2u l=14u
+xr056 b25 b26 vss rppd w=2u l=14u
+xr057 b26 b27 vss rppd w=2u l=14u
+xr058 b27 b28 vss rppd w=2u l=14u
+xr059 b28 b29 vss rppd w=2u l=14u
+xr060 b29 vmid vss rppd w=2u l=14u
 * vmid to vtrim: 1 unit (dV)
 xr061 vmid vtrim vss rppd w=2u l=14u
 * vtrim to vss: 59 units
