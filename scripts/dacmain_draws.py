@@ -56,8 +56,10 @@ def main(corner):
     largest = max(raw, key=raw.get)
     mid = [n for n in sorted(raw, key=raw.get, reverse=True) if n != largest and 2 <= raw[n] <= 5][:3]
     sh(["signoff", "sim", CONFIG, "dacmain", "--corner", corner, "--samples", "0", "--at", "ripple=0",
-        "--out", str(out / "dacmain")], out / "dacmain.log")
-    nominal = next((out / "dacmain" / "spec" / "dacmain").glob(f"{corner}*"))
+        "--out", str(out / "dacmain")], out / "dacmain.log")     # also runs the row at VDD 3.6, DVDD 1.08
+    nominal = out / "dacmain" / "spec" / "dacmain" / f"{corner}_ripple_0.0"
+    if not (nominal / "run.sp").is_file():
+        sys.exit(f"dacmain-draws: no nominal dacmain deck at {nominal}")
     spice_dir = out / "dacmain" / "spice"
     rows = []
     for n in [largest] + mid:

@@ -1,0 +1,62 @@
+# Design notes: failures met, their causes and fixes
+
+Each note names the run that showed the failure (bench, corner, source) and the one that shows the
+fix. All runs here are on the schematics (no block is drawn yet), with `signoff sim` unless stated.
+
+## 1. eu_core did not pass IBIAS's gate to the op-amp
+- Seen: the first whole-macro netlist did not elaborate (`Too few parameters for subcircuit type
+  "eu_core"`), loop bench at tt.
+- Cause: eu_opamp takes the IBIAS diode's gate (`ibias`) as its NMOS mirror bias, and eu_core and the
+  top euptrim were written against an earlier port list without it.
+- Fix: `ibias` is a port of eu_core, wired from eu_bias in euptrim. Shown by trimdc at tt
+  (offset_cal_mv 0.188, met) and every later run.
+
+## 2. Trim step 15% below its design value, and falling with temperature
+- Seen: trim bench at tt, first cut (ratio 3): step 0.449 mV at -40 C, 0.416 at 27 C, 0.403 at
+  105 C; span_neg 11.69 mV at 105 C against at least 12 (missed); at slow, span_neg 11.65 and
+  span_pos 11.98 mV at 105 C (missed).
+- Cause: the step is s = r dV / 128 with r the gain of the M-2M's gate-line mirror (64 I_u = r dI)
+  and dV = 20 mV; r = 3 gives 0.469 mV by design, and the measured step was 15% lower, and 17%
+  lower at 105 C than at -40 C, so the replica tracks gm_p less closely than planned. Where the
+  15% and the temperature slope come from (the replica's large-signal dV against the pair's
+  small-signal gm, or the folding nodes' share of the trim current) is not yet analysed.
+- Fix: r = 3.5 (the gate-line diode is two stacks of seven units, 2/7 of a unit), which centres the
+  measured step in the 0.381-0.6 mV window. Shown by the trim bench at its nine points (tt, slow,
+  fast at -40, 27, 105 C): span_neg at least 13.46 mV, span_pos at least 13.87 mV, step at most
+  0.522 mV (schematic, VSW 1.6 V; rerun in the sign-off with VSW 1.8 V).
+
+## 3. The controller in d_cosim saw CLK edges twice while VDD rippled
+- Seen: dacmain at tt with ripple = 0.05 V: done_cycles = 5, trim word 79 (the search cut short),
+  offset_cal_mv 6.39 (missed), while the CLK pin in dacmain.txt had one rising edge per period.
+- Cause: the bench's CLK edges fell on the ripple's edges (both on the microsecond grid). An edge of
+  the ripple makes ngspice reject and retry time steps; the controller in d_cosim cannot step back,
+  so a CLK edge inside a retried step reached it twice. The pins of the macro did not make these
+  edges: the fault was the bench's, not the controller's or the circuit's.
+- Fix: the bench's CLK edges sit 0.25 us after the ripple's edges (CLK is asynchronous to the
+  supply noise, so any phase is a fair case). Shown by dacmain at tt with ripple (see the sign-off).
+
+## 4. DC operating points of the whole macro fell back to transient operating points
+- Seen: inl as a DC sweep of the code at tt: gmin stepping at most points, then at one point
+  "source stepping failed ... Transient op started"; trim's first point at tt 27 C likewise.
+- Cause: each code step flips level-shifter latches, which Newton from the last point reaches only
+  through gmin stepping; and the comparator's SR latch is bistable with CMPCLK low, so an operating
+  point from scratch may look for it at its metastable point.
+- Fix: inl runs its 252 codes as a staircase transient (1 us a code, D pins as 2 ns PWL edges); the
+  static benches give the SR latch a defined start (`.nodeset`, q low). Shown by trim at tt, slow
+  and fast (one dynamic gmin stepping a run, no fallback) and inl at tt.
+
+## 5. done_cycles counted 8 where DONE rose at the 9th edge
+- Seen: dacmain at tt (no ripple), after note 3's fix: done_cycles = 8.
+- Cause: the measurement counted CLK edges before DONE's crossing of DVDD/2; the controller acts
+  at its input threshold and its output buffer is fast, so DONE crossed DVDD/2 a little before CLK
+  did.
+- Fix: euptrim_meas.waves.done_cycles counts edges up to half a period after DONE (the nearest edge;
+  a DONE between edges can only count more); a test covers DONE just before CLK. Shown by the same
+  run's post: done_cycles = 9.
+
+## 6. VSW of the divider and of the op-amp disagreed
+- Seen: by reading the blocks: eu_opamp's current switch was sized for VSW = 1.8 V (0.75 VREF), so
+  that the N pair carries under 1% of the tail at VMID at ff 105 C; eu_middiv made the plan's
+  0.67 VREF (1.6 V), where the N pair carries more at VMID and the hand-over starts nearer to it.
+- Fix: eu_middiv's VSW tap at 90/120 VREF. Shown by the loop bench's six codes and the trim bench
+  in the sign-off run.
