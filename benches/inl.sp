@@ -5,7 +5,8 @@ euptrim inl: calibration by trimdc's search, then codes 4..255 as a staircase in
 * A staircase transient and not 252 operating points: each code change flips level-shifter latches,
 * which a DC solution reaches only by gmin stepping, and a point whose solution fails falls back to a
 * transient operating point (seen in a first cut as a DC sweep). 1 us a code is over three times
-* the full-scale settling time (settle bench), and no code step is larger.
+* the full-scale settling time (settle bench), and no code step is larger. The time step is at most
+* 0.2 us (ngspice takes the lesser of TSTEP and the span/50 as its largest step).
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc
@@ -16,7 +17,7 @@ euptrim inl: calibration by trimdc's search, then codes 4..255 as a staircase in
 .control
 .include $ROOT/benches/common/sar_search.ctl
 alter vcal dc = 0
-tran 10n 252u
+tran 0.2u 252u
 wrdata inl_codes.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(vref) v(dvdd)
 .endc
 .end
