@@ -1,11 +1,11 @@
 * eu_m2m: 6-bit binary M-2M current divider steering the trim current into the op-amp's folding nodes.
 * Bit k (bk = vdd, bbk = vss when set) sinks 2^k Iu out of tl when set, else out of tr; the
-* terminating 2M sinks Iu out of dump. 64 Iu in all (Iu ~ 28 nA at tt: design step s = 2 Iu / gm_p).
+* terminating 2M sinks Iu out of dump. 64 Iu in all (Iu ~ 24 nA at tt: design step s = 2 Iu / gm_p).
 *
 * How it works: all 19 units share one gate line, iref, which eu_trimref holds at the gate-source
-* voltage of a diode of 2/7 of a unit (two stacks of seven series units) that carries the replica's
-* difference current dI. Seen from vss the network is ONE unit device (2M || 2M = M at every node), so
-* it mirrors that diode with a gain of exactly 3.5, and the charge-sheet model divides the current binary at each
+* voltage of a diode of three series units (1/3 of a unit) that carries the replica's difference
+* current dI. Seen from vss the network is ONE unit device (2M || 2M = M at every node), so it mirrors
+* that diode with a gain of exactly 3, and the charge-sheet model divides the current binary at each
 * node whatever the inversion level, as long as all devices share gate and bulk.
 * The branch ends (drain of each upper 2M unit) sit above pinch-off, so the split does not depend
 * on tl, tr or dump (range 0.35-0.8 V, dump up to ~50 mV away): with gates at vdd (triode ladder)

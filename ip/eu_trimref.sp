@@ -4,11 +4,9 @@
 * by eu_bias. Gates at vmid and vtrim = vmid - dV (dV = VREF/120 = 20 mV from eu_middiv):
 * I2 - I1 = (gm_p/4) dV ~ 0.5 uA at tt, about 10% of each side.
 * An NMOS mirror (xn1 diode, xn2) takes I1 off the vtrim side; the difference flows into the diode
-* xd (two parallel stacks of seven series M-2M units, W/L 2/7 of one unit), whose gate-drain node IS
-* the gate line irm of eu_m2m. The network is one unit device from vss, so 64 Iu = 3.5 dI and
-*   s = 2 Iu / gm_p = (7/64)(gm_p/4) dV / gm_p = 3.5 dV / 128 = 0.547 mV at dV = 20 mV.
-* The ratio 3.5 (first cut: 3) centres the measured step in the 0.381-0.6 mV window: the trim bench
-* found s 15% below 3 dV/128 and falling 17% from -40 to 105 C (docs/design-notes.md).
+* xd (three series M-2M units, W/L 1/3 of one unit), whose gate-drain node IS the gate line irm of
+* eu_m2m. The network is one unit device from vss, so 64 Iu = 3 dI and
+*   s = 2 Iu / gm_p = (6/64)(gm_p/4) dV / gm_p = 3 dV / 128 = 0.469 mV at dV = 20 mV.
 * Every NMOS here runs at the same current density as the network (~7.7 uA per W/L), so d1 = d2 =
 * the gate line: xn1/xn2 see equal Vds and the pair's drains equal Vsd.
 .subckt eu_trimref vmid vtrim itref irm irh vdd vss
@@ -19,21 +17,10 @@ xp2 irm vtrim itref itref sg13_hv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=2
 * sigma(Vth) 0.23 mV, gm/I ~ 10/V -> 0.23% of I1 = 2% of dI
 xn1 d1  d1 vss vss sg13_hv_nmos w=24u l=40u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xn2 irm d1 vss vss sg13_hv_nmos w=24u l=40u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-* diode of the gate line: two stacks of seven M-2M units in series (2/7 of a unit), carries dI
-xda1 irm irm da1 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xda2 da1 irm da2 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xda3 da2 irm da3 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xda4 da3 irm da4 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xda5 da4 irm da5 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xda6 da5 irm da6 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xda7 da6 irm vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdb1 irm irm db1 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdb2 db1 irm db2 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdb3 db2 irm db3 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdb4 db3 irm db4 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdb5 db4 irm db5 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdb6 db5 irm db6 vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdb7 db6 irm vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* diode of the gate line: three M-2M units in series (1/3 of a unit), carries dI
+xd1 irm irm da  vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xd2 da  irm db  vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xd3 db  irm vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the half step's copy of the gate line, isolated by an rppd (no DC current flows in it)
 xrh irm irh vss rppd w=2u l=10u
 * wire loads: the gate lines run to the M-2M row and the half step

@@ -12,18 +12,19 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   (offset_cal_mv 0.188, met) and every later run.
 
 ## 2. Trim step 15% below its design value, and falling with temperature
-- Seen: trim bench at tt, first cut (ratio 3): step 0.449 mV at -40 C, 0.416 at 27 C, 0.403 at
-  105 C; span_neg 11.69 mV at 105 C against at least 12 (missed); at slow, span_neg 11.65 and
-  span_pos 11.98 mV at 105 C (missed).
-- Cause: the step is s = r dV / 128 with r the gain of the M-2M's gate-line mirror (64 I_u = r dI)
-  and dV = 20 mV; r = 3 gives 0.469 mV by design, and the measured step was 15% lower, and 17%
-  lower at 105 C than at -40 C, so the replica tracks gm_p less closely than planned. Where the
-  15% and the temperature slope come from (the replica's large-signal dV against the pair's
-  small-signal gm, or the folding nodes' share of the trim current) is not yet analysed.
-- Fix: r = 3.5 (the gate-line diode is two stacks of seven units, 2/7 of a unit), which centres the
-  measured step in the 0.381-0.6 mV window. Shown by the trim bench at its nine points (tt, slow,
-  fast at -40, 27, 105 C): span_neg at least 13.46 mV, span_pos at least 13.87 mV, step at most
-  0.522 mV (schematic, VSW 1.6 V; rerun in the sign-off with VSW 1.8 V).
+- Seen: trim bench at tt, first cut: step 0.449 mV at -40 C, 0.416 at 27 C, 0.403 at 105 C;
+  span_neg 11.69 mV at 105 C against at least 12 (missed); at slow, span_neg 11.65 and span_pos
+  11.98 mV at 105 C (missed). The design value is s = 3 dV / 128 = 0.469 mV.
+- Cause: VSW. eu_opamp's current switch was sized for VSW = 1.8 V (0.75 VREF), so that the N pair
+  carries under 1% of the tail at VMID at ff 105 C; eu_middiv had been built to the plan's 0.67
+  VREF (1.6 V). There the N pair already carried part of the tail at VMID, more so hot: the trim
+  current, made for gm_p alone, was divided by the larger total gm (the failure R4 of the design
+  review foresaw).
+- First attempt: the M-2M's gate-line mirror gain raised from 3 to 3.5 (step x 1.17). It met the
+  rows at tt and slow with VSW 1.6 V, but treated the symptom, and left the temperature slope.
+- Fix: eu_middiv's VSW tap moved to 90/120 VREF (1.8 V), the mirror gain back to 3. Shown by the
+  trim bench at slow: span_neg 14.02-14.62 mV, span_pos 14.39-14.79 mV, step at most 0.485 mV
+  over -40, 27, 105 C, flat within 3% (schematic); every corner in the sign-off run.
 
 ## 3. The controller in d_cosim saw CLK edges twice while VDD rippled
 - Seen: dacmain at tt with ripple = 0.05 V: done_cycles = 5, trim word 79 (the search cut short),
@@ -53,10 +54,3 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
 - Fix: euptrim_meas.waves.done_cycles counts edges up to half a period after DONE (the nearest edge;
   a DONE between edges can only count more); a test covers DONE just before CLK. Shown by the same
   run's post: done_cycles = 9.
-
-## 6. VSW of the divider and of the op-amp disagreed
-- Seen: by reading the blocks: eu_opamp's current switch was sized for VSW = 1.8 V (0.75 VREF), so
-  that the N pair carries under 1% of the tail at VMID at ff 105 C; eu_middiv made the plan's
-  0.67 VREF (1.6 V), where the N pair carries more at VMID and the hand-over starts nearer to it.
-- Fix: eu_middiv's VSW tap at 90/120 VREF. Shown by the loop bench's six codes and the trim bench
-  in the sign-off run.
