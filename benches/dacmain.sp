@@ -14,9 +14,9 @@ euptrim dacmain: the whole DAC with its controller, from power-up through calibr
 .include $ROOT/rtl/euptrim_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies: VDD ramp plus the ripple square; 0.5 Ohm source resistance
+* supplies: VDD ramp plus the ripple square (20 ns edges, 1 MHz); 0.5 Ohm source resistance
 vvdd vdd_r 0 pwl(0 0 20u {vdd})
-vrip vdd_p vdd_r pulse({-ripple/2} {ripple/2} {ripple > 0 ? 20u : 1} 5n 5n 495n 1u 430)
+vrip vdd_p vdd_r pulse({-ripple/2} {ripple/2} {ripple > 0 ? 20u : 1} 20n 20n 480n 1u 430)
 rvdd vdd_p vdd 0.5
 vdvdd dvdd 0 {dvdd}
 * VREF 2.4 V through 10 Ohm; IBIAS 10 uA from its own supply, 10 MOhm || 1 pF across it
