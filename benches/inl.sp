@@ -13,6 +13,11 @@ euptrim inl: calibration by trimdc's search, then codes 4..255 as a staircase in
 .include $ROOT/benches/common/inl_staircase.inc
 .include $ROOT/benches/common/trim_dc.inc
 .include $ROOT/benches/common/macro.inc
+* Time-step control: only the settled OUT at the end of each hold is read, which the Newton tolerance
+* (reltol 1e-4) sets and the truncation-error tolerance does not. trtol = 200 (default 7) cuts the
+* time points four times; on codes 4..19 at tt it moved the read values by at most 0.0006 LSB
+* against the default.
+.option trtol=200
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(vref) v(dvdd)
 .control
 .include $ROOT/benches/common/sar_search.ctl
