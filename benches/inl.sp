@@ -18,7 +18,7 @@ euptrim inl: calibration by trimdc's search, then codes 4..255 as a staircase in
 * time points four times; on codes 4..19 at tt it moved the read values by at most 0.0006 LSB
 * against the default.
 .option trtol=200
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(vref) v(dvdd)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(vref) v(dvdd) v(xdut.vmid)
 .control
 .include $ROOT/benches/common/sar_search.ctl
 alter vcal dc = 0

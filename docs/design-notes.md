@@ -54,3 +54,15 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
 - Fix: euptrim_meas.waves.done_cycles counts edges up to half a period after DONE (the nearest edge;
   a DONE between edges can only count more); a test covers DONE just before CLK. Shown by the same
   run's post: done_cycles = 9.
+
+## 6. dacmain at slow stopped during the VDD ramp
+- Seen: dacmain at slow with ripple = 0.05 V: "Timestep too small; time = 6.84 us" (VDD about
+  1 V, before the ripple starts; a rerun of the first 12 us stopped at the same point). With 5 ns
+  ripple edges it had stopped at 75 us instead.
+- Cause: numerical. At 1 V on the ramp most of the macro's nodes are held by nothing but
+  sub-threshold currents, and the step collapsed ("cause unrecorded"); the same deck with a smaller
+  time step passed the first 12 us, which a circuit fault would not.
+- Fix: the configuration's ngspice options add rshunt = 1e12 (1 pS from every node to ground, the
+  size of the gmin that ngspice already puts across every junction; 0.5 pA at 0.5 V against the
+  M-2M's 24 nA unit). The first 12 us then ran in 11 s without a stop; the ripple edges are 20 ns
+  (a 1 MHz square still). Shown by dacmain at slow with ripple in the sign-off run.
