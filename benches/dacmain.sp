@@ -1,11 +1,14 @@
 euptrim dacmain: the whole DAC with its controller, from power-up through calibration to five codes
 * Timeline (the same numbers stand in euptrim_meas/post.py, DACMAIN_*):
 *   0-20 us VDD ramps up; RST_N low until 30 us; CLK 20 kHz, rising edges at 50.25, 100.25, ... us,
-*   so the 9th edge after RST_N's release is at 450.25 us; code 128 during calibration, then 4, 64, 128, 192,
-*   255, each held 30 us from 460 us. ripple (V p-p, default 0) adds a 1 MHz square on VDD from
-*   20 us to 450 us (reset through DONE). The CLK edges sit 0.25 us after the ripple's edges, not on
-*   them: an edge of the ripple makes ngspice reject time steps, and the controller in d_cosim (which
-*   cannot step back) then sees a CLK edge twice (docs/design-notes.md).
+*   so the 9th edge after RST_N's release is at 450.25 us; code 128 during calibration, then 4, 64,
+*   128, 192, 255, each held 30 us from 460 us. ripple (V p-p, default 0) adds a 1 MHz square on VDD
+*   from 20 us to 450 us (reset through DONE).
+* CLK starts high (first falling edge at 25.25 us), so CMPCLK = CAL & ~CLK holds the StrongARM in
+* precharge while VDD ramps: with CLK low there, its latch regenerating slowly near VDD = 1 V once
+* stopped ngspice. The CLK edges sit 0.25 us after the ripple's edges, not on them: an edge of the
+* ripple makes ngspice reject time steps, and the controller in d_cosim (which cannot step back) then
+* saw a CLK edge twice. Both are simulator cases, not the circuit's (docs/design-notes.md).
 * Figures (post): done_cycles, trim_moves, offset_cal_mv, code_err_lsb, idd_ua, trim_word.
 .param ripple=0
 .model euptrim_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/euptrim_ctrl_cosim.vvp"]
@@ -28,7 +31,7 @@ rib ibs ibias 10meg
 cib ibs ibias 1p
 
 * logic inputs at DVDD level, 2 ns edges, through 200 Ohm
-vclk clk_s 0 pulse(0 {dvdd} 50.249u 2n 2n 24.998u 50u)
+vclk clk_s 0 pulse({dvdd} 0 25.249u 2n 2n 24.998u 50u)
 rclk clk_s clk 200
 vrst rst_s 0 pwl(0 0 30u 0 30.002u {dvdd})
 rrst rst_s rst_n 200

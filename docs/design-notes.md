@@ -66,3 +66,16 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   size of the gmin that ngspice already puts across every junction; 0.5 pA at 0.5 V against the
   M-2M's 24 nA unit). The first 12 us then ran in 11 s without a stop; the ripple edges are 20 ns
   (a 1 MHz square still). Shown by dacmain at slow with ripple in the sign-off run.
+
+## 7. dacmain stopped during the VDD ramp again, at VDD 3.6 V, DVDD 1.08 V, slow
+- Seen: the first whole sign-off run (CI on a clean clone): the row function_vdd_high_dvdd_low gave
+  no value, "Timestep too small; time = 5.62 us, cause unrecorded", with rshunt in place.
+- Cause: numerical, at the same place as note 6. With CLK low during reset, CMPCLK = CAL & ~CLK is
+  high, so the StrongARM evaluates while VDD ramps; near VDD = 1 V its outputs sat at 0.60 and 0.39 V,
+  regenerating slowly, and the step collapsed. The same deck's first 10 us passed with a 50 ns time
+  step, a tighter charge tolerance or a tighter absolute tolerance, and stopped with a looser
+  truncation tolerance: a numerical cliff, not a circuit fault. The same power-up with CLK low had
+  completed at tt, slow and fast without ripple and at slow with ripple.
+- Fix: the bench's CLK starts high (its rising edges unchanged), so the StrongARM stays in precharge
+  while VDD ramps; the first 40 us of the same case then ran in 12.5 s. Shown by the row in the
+  sign-off run.
