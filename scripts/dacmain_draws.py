@@ -61,7 +61,7 @@ def main(corner):
     if not (nominal / "run.sp").is_file():
         sys.exit(f"dacmain-draws: no nominal dacmain deck at {nominal}")
     spice_dir = out / "dacmain" / "spice"
-    rows = []
+    runs = {}
     for n in [largest] + mid:
         want = header(next((out / "trimdc" / "spec" / "trimdc").glob(f"{corner}_sample_{n}")) / "run.sp")
         run = out / f"draw_{n}"
@@ -72,13 +72,17 @@ def main(corner):
         (run / "run.sp").write_text("\n".join(deck) + "\n")
         if header(run / "run.sp") != want:
             sys.exit(f"dacmain-draws: the header of draw {n} differs from trimdc's")
-        env = dict(os.environ, SPICE_USERINIT_DIR=str(spice_dir))
         for f in ("run.log", "post.log", "dacmain.txt"):
             (run / f).unlink(missing_ok=True)
-        with open(run / "run.log", "w") as f:
-            subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=env, stdout=f, stderr=subprocess.STDOUT,
-                           check=True)
-        env["SIGNOFF_DIR"] = str(run)
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(spice_dir))
+        log = open(run / "run.log", "w")
+        runs[n] = (run, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, env=env, stdout=log,
+                                         stderr=subprocess.STDOUT))       # one thread each (.spiceinit)
+    rows = []
+    for n, (run, proc) in runs.items():
+        if proc.wait() != 0:
+            sys.exit(f"dacmain-draws: ngspice failed on draw {n}; see {run}/run.log")
+        env = dict(os.environ, SIGNOFF_DIR=str(run))
         r = subprocess.run([sys.executable, "-m", "euptrim_meas.post", "dacmain"], cwd=ROOT, env=env,
                            capture_output=True, text=True)
         if r.returncode != 0:
