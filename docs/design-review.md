@@ -7,7 +7,7 @@ make targets outside CI, each in the file named.
 
 | finding | run or test that shows it handled | figure | status |
 |---|---|---|---|
-| R1 the open-loop op-amp remembers the last trial | row offset_cal_transient (dacmain, nominal devices, tt, slow, fast), sign-off run; dacmain on the largest-offset draw of trimdc's 20 at tt and on draws with an untrimmed offset of 2-5 mV, `make dacmain-draws`, recorded in docs/dacmain-draws-tt.md | offset after calibration at most 0.164 mV (slow) in the transient; on the draws, see that file | handled at tt, slow, fast nominal and on the recorded tt draws; draws at slow and fast not yet recorded |
+| R1 the open-loop op-amp remembers the last trial | row offset_cal_transient (dacmain, nominal devices, tt, slow, fast), sign-off run; dacmain on the largest-offset draw of trimdc's 20 and on three draws with an untrimmed offset of 2-5 mV, at tt, slow and fast, `make dacmain-draws CORNER=...`, recorded in docs/dacmain-draws-{tt,slow,fast}.md | offset after calibration at most 0.164 mV (slow) in the nominal transient; on the draws (untrimmed 3.99-5.94 mV) at most 0.232 mV, DONE at edge 9, code error at most 0.43 LSB; each transient ended on trimdc's trim word or the neighbouring half step | handled |
 | R2 a fixed trim current cannot hold the step window over temperature | trim bench at its nine points (tt, slow, fast at -40, 27, 105 C), sign-off run | span_neg at least 14.02 mV, span_pos at least 14.39 mV (both slow 105 C), step at most 0.485 mV (tt 105 C); step within 0.470-0.485 mV at all nine points | handled (window 0.381-0.6 mV) |
 | R3 the half-step bit points the wrong way | logic bench (loop model over +-12 mV in s/8 steps: DONE at edge 9, residual in [0, s/2), trim frozen), sign-off run; trim's half_mv; trimdc | logic bench 0 failures; half_mv 0.225-0.232 mV against steps of 0.470-0.485 mV (0.47-0.48 of a step); trimdc offset after calibration at most 0.229 mV over 60 draws | handled |
 | R4 the P-to-N hand-over and its phase margin | loop bench at codes 16, 128, 240 and VSW - 0.15 V, VSW, VSW + 0.15 V, sign-off run; gm(VCM) of the input stage by the block bench benches/blocks/opamp_cm.sp at tt, slow, fast (recorded below) | worst PM 65.1 deg (fast), least UGF 5.16 MHz (fast); N pair's share of the tail at VMID 0.074% (tt), 0.003% (slow), 0.75% (fast) | handled: total gm is not flat within +-15% (peak 1.35-1.38 times the P pair's at VSW - 0.15 V), so the second pole is placed for the peak gm, and the hand-over codes keep PM above 65 deg |
