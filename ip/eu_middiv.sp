@@ -2,7 +2,7 @@
 * 120 equal units (rppd W=2u L=14u, ~1.9 kOhm with heads; each its own instance, so the ratios hold
 * whatever the PCell's head resistance and the corner): vref-vsw 30, vsw-vmid 30, vmid-vtrim 1,
 * vtrim-vss 59. Total ~230 kOhm -> ~10 uA from 2.4 V (budget 25 uA).
-* dV = VREF/120 = 20 mV sets the trim step (s = 3.5 dV / 128, see eu_trimref). vsw = 1.8 V (0.75
+* dV = VREF/120 = 20 mV sets the trim step (s = 3 dV / 128, see eu_trimref). vsw = 1.8 V (0.75
 * VREF, not the plan's 0.67): eu_opamp's current switch needs it there so that the N pair carries under
 * 1% of the tail at VMID at ff 105 C while the hand-over still ends with the P tail saturated at ss
 * 3.0 V -40 C (eu_opamp's comment); it moves in 20 mV steps by moving its tap.

@@ -23,8 +23,9 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
 - First attempt: the M-2M's gate-line mirror gain raised from 3 to 3.5 (step x 1.17). It met the
   rows at tt and slow with VSW 1.6 V, but treated the symptom, and left the temperature slope.
 - Fix: eu_middiv's VSW tap moved to 90/120 VREF (1.8 V), the mirror gain back to 3. Shown by the
-  trim bench at slow: span_neg 14.02-14.62 mV, span_pos 14.39-14.79 mV, step at most 0.485 mV
-  over -40, 27, 105 C, flat within 3% (schematic); every corner in the sign-off run.
+  trim bench at slow (`signoff sim signoff/euptrim.toml trim --corner slow`, schematic): span_neg
+  14.02-14.62 mV, span_pos 14.39-14.79 mV, step at most 0.485 mV over -40, 27, 105 C, flat within
+  3%; at all nine points in the sign-off run of 531ad4f (README).
 
 ## 3. The controller in d_cosim saw CLK edges twice while VDD rippled
 - Seen: dacmain at tt with ripple = 0.05 V: done_cycles = 5, trim word 79 (the search cut short),
@@ -79,3 +80,11 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
 - Fix: the bench's CLK starts high (its rising edges unchanged), so the StrongARM stays in precharge
   while VDD ramps; the first 40 us of the same case then ran in 12.5 s. Shown by the row in the
   sign-off run.
+
+## 8. inl's calibration search read no VMID
+- Seen: inl at tt, first staircase version: `Error: RHS "v(out) gt v(xdut.vmid)" invalid`, and
+  signoff voided the run.
+- Cause: the deck's `.save` list, which keeps the long transient small, also limits what the
+  operating points of the search keep, and it lacked VMID.
+- Fix: `.save` holds v(xdut.vmid). Shown by inl at tt (inl_lsb 0.073, nominal devices) and by the
+  15 draws of the sign-off run.
