@@ -8,7 +8,7 @@ euptrim dacmain: the whole DAC with its controller, from power-up through calibr
 * precharge while VDD ramps: with CLK low there, its latch regenerating slowly near VDD = 1 V once
 * stopped ngspice. The CLK edges sit 0.25 us after the ripple's edges, not on them: an edge of the
 * ripple makes ngspice reject time steps, and the controller in d_cosim (which cannot step back) then
-* saw a CLK edge twice. Both are simulator cases, not the circuit's (docs/design-notes.md).
+* saw a CLK edge twice. Both are simulator cases, not the circuit's (doc/design-notes.md).
 * Figures (post): done_cycles, trim_moves, offset_cal_mv, code_err_lsb, idd_ua, trim_word.
 .param ripple=0
 .model euptrim_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/euptrim_ctrl_cosim.vvp"]

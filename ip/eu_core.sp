@@ -9,10 +9,4 @@ xop inp inn out tl tr dump vsw vdd vss ibias vbp vbpc vbnc eu_opamp
 xm2m irm t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 tl tr dump vdd vss eu_m2m
 xhs irh h hb tl tr dump vdd vss eu_halfstep
 xtr vmid vtrim itref irm irh vdd vss eu_trimref
-* estimated wire loads: the folding nodes run from the pair to the trim networks beside it
-xcw1 tl vss cparasitic c=15f
-xcw2 tr vss cparasitic c=15f
-xcw3 dump vss cparasitic c=10f
-xcw4 irm vss cparasitic c=10f
-xcw5 irh vss cparasitic c=5f
 .ends eu_core

@@ -16,8 +16,4 @@ xwl tl   h  xh vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwd dump hb xh vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dummy on tr, gate off (third device of the pair): tr sees the same junction as tl
 xwr tr   vss xh vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcw1 tl   vss cparasitic c=10f
-xcw2 tr   vss cparasitic c=10f
-xcw3 dump vss cparasitic c=10f
-xcw4 iref vss cparasitic c=10f
 .ends

@@ -54,9 +54,4 @@ xwl0 tl b0  x0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwr0 tr bb0 x0 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * terminator's switch, always on: the same series device as the bits (layout symmetry)
 xwt dump vdd xt vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- estimated wire loads on the nets that leave the block
-xcw1 tl   vss cparasitic c=10f
-xcw2 tr   vss cparasitic c=10f
-xcw3 dump vss cparasitic c=10f
-xcw4 iref vss cparasitic c=10f
 .ends

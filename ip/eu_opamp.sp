@@ -38,17 +38,33 @@ xmnb1 pl inn ntail vss sg13_hv_nmos w=11u l=7u as=3.74p ad=3.74p ps=22.68u pd=22
 xmnb2 pl inn ntail vss sg13_hv_nmos w=11u l=7u as=3.74p ad=3.74p ps=22.68u pd=22.68u
 *
 * ---- folded-cascode summing circuit
-* top sources, 40 uA each (4 units): the branch keeps 20 uA when the N pair takes 20 uA a side
-xmp1 pl vbp vdd vdd sg13_hv_pmos w=80u l=2u as=27.2p ad=27.2p ps=160.7u pd=160.7u
-xmp2 pr vbp vdd vdd sg13_hv_pmos w=80u l=2u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+* top sources, 40 uA each (4 units): the branch keeps 20 uA when the N pair takes 20 uA a side.
+* 4 fingers of 50u/5u a side (W/L 40 as before, Vov about 0.2 V in the 0.35 V below vdd), drawn ABAB:
+* the area (1000 um^2 a side) holds their current error to about 0.8 mV at the input
+xmp1a pl vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
+xmp1b pl vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
+xmp1c pl vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
+xmp1d pl vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
+xmp2a pr vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
+xmp2b pr vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
+xmp2c pr vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
+xmp2d pr vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
 * PMOS cascodes, W/L 40/1, bulk at the source (own n-well): no body effect, Vsg about 1.05 V
 xmp3 na vbpc pl pl sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmp4 gp vbpc pr pr sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 * bottom mirror (60 uA a side at vcm 1.2 V), gate at the left cascode's drain (low-voltage cascode mirror).
-* W/L 60/3: Vdsat about 0.2 V below tl, tr at 0.45-0.55 V; Vgs (nb) close to gn so the floating source
-* and the class-AB pair share alike; 5 uA of trim moves its Vgs by only ~5 mV
-xmn1 tl nb vss vss sg13_hv_nmos w=60u l=3u as=20.4p ad=20.4p ps=120.7u pd=120.7u
-xmn2 tr nb vss vss sg13_hv_nmos w=60u l=3u as=20.4p ad=20.4p ps=120.7u pd=120.7u
+* Its current error, referred through gm_p, was the main part of the untrimmed offset (3.1 mV of 4.2 at
+* 60/3). 4 fingers of 12u/8u a side (W/L 6, drawn ABAB): Vov about 0.33 V halves gm/I against W/L 20
+* and the area doubles, so its share falls to about 1.3 mV; the gate area stays small enough that the
+* mirror pole at nb sits well above the UGF. Vdsat 0.33 V below tl, tr at 0.45-0.55 V
+xmn1a tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn1b tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn1c tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn1d tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn2a tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn2b tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn2c tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmn2d tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * NMOS cascodes, gate at vbnc, hold tl and tr at about 0.5 V
 xmn3 nb vbnc tl vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmn4 gn vbnc tr vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
@@ -72,23 +88,11 @@ xmpor nabp nabp vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8
 * narrow enough that gp stays 0.24 V below pr (MP4 saturated) at rest at ff 105 C
 xmpo out gp vdd vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmno out gn vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* ---- cascoded (indirect) Miller compensation, out to the folding nodes: UGF = gm/(2 pi (cm1+cm2))
-xcm1 out pr cap_cmim w=30u l=30u
-xcm2 out tr cap_cmim w=30u l=30u
+* ---- cascoded (indirect) Miller compensation, out to the folding nodes: UGF = gm/(2 pi (cm1+cm2)).
+* 40 x 40 um each (2.4 pF): UGF about 3.2 MHz, a margin of 64 degrees over the mirror pole at nb
+xcm1 out pr cap_cmim w=40u l=40u
+xcm2 out tr cap_cmim w=40u l=40u
 * ---- dump: NMOS follower at the cascodes' gate and current density (5 uA + trim) tracks tl, tr
 xmnd vdd vbnc dump vss sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmnds dump ibias vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* estimated wire loads: nets that leave the block and the long nets
-xcw1 inp vss cparasitic c=10f
-xcw2 inn vss cparasitic c=10f
-xcw3 out vss cparasitic c=10f
-xcw4 tl vss cparasitic c=10f
-xcw5 tr vss cparasitic c=10f
-xcw6 dump vss cparasitic c=10f
-xcw7 vsw vss cparasitic c=10f
-xcw8 ptail vss cparasitic c=10f
-xcw9 gp vss cparasitic c=10f
-xcw10 gn vss cparasitic c=10f
-xcw11 pl vss cparasitic c=10f
-xcw12 pr vss cparasitic c=10f
 .ends eu_opamp

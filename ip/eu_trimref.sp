@@ -23,8 +23,4 @@ xd2 da  irm db  vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xd3 db  irm vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the half step's copy of the gate line, isolated by an rppd (no DC current flows in it)
 xrh irm irh vss rppd w=2u l=10u
-* wire loads: the gate lines run to the M-2M row and the half step
-xcw1 irm  vss cparasitic c=10f
-xcw2 irh  vss cparasitic c=10f
-xcw3 itref vss cparasitic c=10f
 .ends

@@ -2,7 +2,7 @@
 mismatch draws of trimdc's 20 at one corner: the draw with the largest untrimmed offset, and up to
 three more whose untrimmed offset lies between 2 and 5 mV.
 
-    make dacmain-draws [CORNER=tt]    writes docs/dacmain-draws-CORNER.md (generated; committed)
+    make dacmain-draws [CORNER=tt]    writes doc/dacmain-draws-CORNER.md (generated; committed)
 
 signoff runs trimdc's 20 draws and dacmain on nominal devices; each chosen draw N is then run from a
 copy of that dacmain deck whose header is made the same as trimdc's sample N (the kit's mismatch
