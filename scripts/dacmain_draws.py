@@ -88,7 +88,7 @@ def main(corner):
         if r.returncode != 0:
             sys.exit(f"dacmain-draws: post of draw {n} failed: {r.stderr}")
         rows.append((n, figures(r.stdout)))
-    doc = ROOT / "docs" / f"dacmain-draws-{corner}.md"
+    doc = ROOT / "doc" / f"dacmain-draws-{corner}.md"
     lines = [
         f"# dacmain on mismatch draws at {corner}",
         "",
