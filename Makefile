@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/euptrim.toml
 
 
-.PHONY: all setup rtl test main signoff check clean logic-bench reset-test benches dacmain-draws lsup-sf
+.PHONY: all setup rtl test main signoff check clean logic-bench reset-test benches dacmain-draws trimdc-draws lsup-sf
 
 all: rtl
 
@@ -46,8 +46,11 @@ benches/common/inl_staircase.inc: benches/gen_inl_staircase.py euptrim_meas/post
 
 # recorded runs outside CI
 CORNER ?= tt
+CORES ?= 2
 dacmain-draws: rtl
 	$(PYTHON) scripts/dacmain_draws.py $(CORNER)
+trimdc-draws: rtl
+	$(PYTHON) scripts/trimdc_draws.py $(CORNER) $(CORES)
 lsup-sf:
 	scripts/lsup_sf.sh
 

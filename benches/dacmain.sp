@@ -9,8 +9,12 @@ euptrim dacmain: the whole DAC with its controller, from power-up through calibr
 * stopped ngspice. The CLK edges sit 0.25 us after the ripple's edges, not on them: an edge of the
 * ripple makes ngspice reject time steps, and the controller in d_cosim (which cannot step back) then
 * saw a CLK edge twice. Both are simulator cases, not the circuit's (doc/design-notes.md).
+* strobe moves CLK's falling edges alone (the StrongARM's strobe, CMPCLK = CAL & ~CLK): the middle
+* of each falling edge sits strobe after the start of a ripple rising edge (0.01u: on that edge,
+* 0.51u: on the falling one), rising edges unchanged. Swept by `make ripple-phase`.
 * Figures (post): done_cycles, trim_moves, offset_cal_mv, code_err_lsb, idd_ua, trim_word.
 .param ripple=0
+.param strobe=0.25u
 .model euptrim_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/euptrim_ctrl_cosim.vvp"]
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
@@ -31,7 +35,7 @@ rib ibs ibias 10meg
 cib ibs ibias 1p
 
 * logic inputs at DVDD level, 2 ns edges, through 200 Ohm
-vclk clk_s 0 pulse({dvdd} 0 25.249u 2n 2n 24.998u 50u)
+vclk clk_s 0 pulse({dvdd} 0 {25u + strobe - 1n} 2n 2n {25.248u - strobe} 50u)
 rclk clk_s clk 200
 vrst rst_s 0 pwl(0 0 30u 0 30.002u {dvdd})
 rrst rst_s rst_n 200

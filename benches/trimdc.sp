@@ -3,7 +3,8 @@ euptrim trimdc: the calibration's search as DC operating points, then RUN at cod
 * op-amp runs open loop, and OUT is VMID plus its DC gain times (Vos - Vtrim). Operating points have
 * no memory, so this bench cannot show the integration from VMID of each trial (dacmain does).
 * Figures: offset_cal_mv = |V(OUT) - V(ladder)| at code 128 in RUN after the search;
-*          offset_raw_mv, the same at the balanced trim (c = 31, h = 1); trim_word = 64 h + c.
+*          offset_raw_mv, the same at the balanced trim (c = 31, h = 1), and offset_raw_signed_mv
+*          with its sign (OUT - ladder); trim_word = 64 h + c.
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc
@@ -23,6 +24,8 @@ echo "trim_word = $&word"
 .include $ROOT/benches/common/balanced.ctl
 op
 let oraw = 1e3*abs(v(out) - v(xdut.vlad))
+let oraws = 1e3*(v(out) - v(xdut.vlad))
 echo "offset_raw_mv = $&oraw"
+echo "offset_raw_signed_mv = $&oraws"
 .endc
 .end

@@ -88,3 +88,24 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   operating points of the search keep, and it lacked VMID.
 - Fix: `.save` holds v(xdut.vmid). Shown by inl at tt (inl_lsb 0.073, nominal devices) and by the
   15 draws of the sign-off run.
+
+## 9. The untrimmed offset left the trim 3.3 sigma of cover, and the first resize cost the phase margin
+- Seen: the second review's count over 120 draws (tt, slow, fast): the signed untrimmed offset had an
+  RMS of 4.2 mV against a narrowest trim span of 14.0 mV. A raw-offset deck (the balanced trim, one
+  operating point) on 20 draws at tt gave a sigma of 3.19 mV, and 3.45 mV on 60 draws.
+- Cause: the summing circuit's current error, referred through the P pair's 0.1 mS. The same deck
+  with the mismatch of only one group of devices switched on (the kit's mm_ok) put about 3-4 mV on
+  the folding mirror xmn1/xmn2 (60/3), about 2 mV on the top sources xmp1/xmp2 (80/2) and 0.44 mV
+  on the P pair; cascodes, class-AB and output devices each under 0.05 mV.
+- First attempt: the mirror at four times the area with the same W/L (4 x 30u/6u a side) and the
+  top sources likewise (4 x 40u/4u): sigma fell to 2.6 mV, but the loop bench's phase margin fell
+  from 66.5 to 46.0 degrees at tt (43.7 at fast). The mirror's gate area at nb sets a pole that had
+  come down towards the UGF; the top sources alone cost nothing (66.3 degrees).
+- Fix: the mirror at W/L 6 (4 x 12u/8u a side), which halves its gm/I and doubles its area, the top
+  sources at 4 x 50u/5u a side, and the Miller capacitors from 30 x 30 to 40 x 40 um (UGF 5.3 to
+  3.2 MHz). Raw-offset deck: sigma 1.68 mV on 60 draws at tt (20 draws: 2.2 mV at tt, 2.2 at slow,
+  2.2 at fast, with 36 x 36 um capacitors, whose value does not move the DC offset); loop bench with
+  40 x 40 um: phase margin 65.5 (tt), 66.0 (slow), 63.7 degrees (fast), UGF at least 3.10 MHz,
+  PSRR 36.4 dB at tt (41.1 before). All on the schematic with `signoff sim` from scratch configurations (not committed).
+  Held by the row offset_raw_sigma (trimdc, 20 draws at tt, slow and fast, at most 3.1 mV) and the
+  200-draw record (`make trimdc-draws`).
