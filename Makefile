@@ -1,10 +1,12 @@
-# euptrim: build, tests and sign-off. `make check` is what CI runs.
+#==================================================================================================
+# Makefile  build, tests and sign-off of euptrim
+#==================================================================================================
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/euptrim.toml
 
 
-.PHONY: all setup rtl test main signoff check clean logic-bench reset-test benches dacmain-draws trimdc-draws lsup-sf
+.PHONY: all setup rtl test main signoff check clean logic-bench reset-test benches dacmain-draws trimdc-draws lsup-sf layout layout-png
 
 all: rtl
 
@@ -54,10 +56,31 @@ trimdc-draws: rtl
 lsup-sf:
 	scripts/lsup_sf.sh
 
-signoff: rtl
-	signoff run $(CONFIG)
+# the blocks' shortest benches at the specification's corner crossings, recorded in doc/crossings.md
+crossings:
+	mkdir -p build
+	signoff run benches/crossings/crossings.toml -j 2 --out build/crossings 2>&1 | tee build/crossings.log; \
+	status=$${PIPESTATUS[0]}; $(PYTHON) scripts/crossings.py build/crossings build/crossings.log && exit $$status
 
-check: setup rtl benches test signoff
+# the StrongARM's strobe against the VDD ripple's edge, slow and fast, recorded in doc/ripple-phase.md
+ripple-phase: rtl
+	$(PYTHON) scripts/ripple_phase.py slow fast
+
+# eu_core's layout, drawn by one script from the kit's PCells (KLayout's Python module)
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout:
+	$(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds
+layout-png:
+	$(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds --png doc/eu_core_layout.png
+
+# both configurations run, and either's failure fails the target
+signoff: rtl layout
+	status=0; \
+	signoff run signoff/eu_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+check: setup rtl benches layout test signoff
 
 clean:
 	rm -rf build spec

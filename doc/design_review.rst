@@ -1,25 +1,115 @@
+.. ================================================================================================
+.. design_review.rst  review cases and the runs that cover them
+.. ================================================================================================
+
 Design review cases
 ===================
 
-Cases from reviews of the plan that held, each with the run that shows it handled. The findings of
-the first review (R1-R5) and their runs are in ``docs/design-review.md``.
+The plan was reviewed twice by reviewers who had no part in it: R1-R5 before the first circuits,
+S1-S7 before the core was drawn, and the level-shifter case in between. The table below gives each
+failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+"Sign-off" is a whole ``signoff run`` in CI on a clean clone; "recorded" runs are make targets
+outside CI, whose records are in doc/. Figures come from the schematic unless the run says
+"extracted".
 
-Level shifters at high VDD with low DVDD
-----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
 
-The pin table allows VDD = 3.6 V with DVDD = 1.08 V, but the locked corners move both supplies
-together, so no row put the level shifters at their hardest case: an hv NMOS pull-down driven by
-only 1.08 V against cross-coupled PMOS loads driven by the full 3.6 V, with slow NMOS at -40 C (and
-worse, fast PMOS beside them). A shifter with little strength margin passes every corner and sticks
-there, freezing code, trim or CAL bits.
-
-eu_lsup is sized for that case: pull-downs 10u/0.45u, cross-coupled loads 0.6u/1.5u, so the
-pull-down wins by more than ten to one. Shown by:
-
-- the row ``lsup_vdd_high_dvdd_low`` of ``signoff/euptrim.toml`` (lsup bench, slow corner with
-  VDD 3.6 V and DVDD 1.08 V, delay at most 50 ns): 2.80 ns on the schematic
-  (``signoff sim signoff/euptrim.toml lsup --corner slow``);
-- the row ``function_vdd_high_dvdd_low`` (the whole DAC with its controller, dacmain, at the same
-  case, codes within 1 LSB): run by every ``signoff run``;
-- the same lsup bench with the kit's sf MOS corner (fast PMOS, slow NMOS), outside CI
-  (``make lsup-sf``): 2.56 ns on the schematic.
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - In CAL the open-loop op-amp ramps from wherever the last trial left OUT, usually a rail, so
+       a trial with a residual of a few mV is read wrongly (trimdc's operating points cannot show it).
+     - high
+     - Every trial integrates from VMID: once the StrongARM has decided, S3 closes the follower and
+       S4 opens until the next rising edge.
+     - Row offset_cal_transient (dacmain, tt, slow, fast), sign-off; dacmain on trimdc's
+       largest-offset draw and three 2-5 mV draws at each corner, recorded
+       (``make dacmain-draws``, doc/dacmain-draws-*.md).
+   * - R2
+     - With a fixed trim current, gm_p moves about 1.5 : 1 over temperature and the step leaves its
+       0.381-0.6 mV window at ff -40 C and ss 105 C.
+     - high
+     - eu_trimref, a replica of the P pair at VMID against VTRIM, sets the trim reference, so the
+       step is 3 dV / 128.
+     - Trim bench at -40, 27 and 105 C at each corner (rows trim_span_neg, trim_span_pos,
+       trim_step), sign-off; crossings, recorded (``make crossings``, doc/crossings.md).
+   * - R3
+     - The half-step bit pointed away from the threshold, leaving a residual in [s/2, 3s/2).
+     - medium
+     - h = 1 sends one unit to the raising branch, h = 0 to a dump node; reset puts bit 5 on trial;
+       one rule for all seven bits. Balanced trim is c = 31, h = 1.
+     - Logic bench (offset swept over +-12 mV in s/8 steps), sign-off; trim's half_mv; trimdc.
+   * - R4
+     - The current switch's hand-over reached VMID, and no bench measured the phase margin through
+       it.
+     - high
+     - VSW at 0.75 VREF (1.8 V); the loop bench adds three codes across the hand-over.
+     - Row pm (loop bench at six codes), sign-off; row core_pm (coreloop, eu_core alone, extracted),
+       sign-off of eu_core.
+   * - R5
+     - The trim bench measured the positive span on 31 steps.
+     - low
+     - The bench applies the balanced code and both extremes.
+     - Rows trim_span_pos and trim_span_neg, sign-off.
+   * - Level shifters
+     - The pins allow VDD 3.6 V with DVDD 1.08 V, which no locked corner reaches: a weak pull-down
+       against loads driven by 3.6 V could stick.
+     - high
+     - eu_lsup's pull-downs 10u/0.45u against 0.6u/1.5u loads.
+     - Rows lsup_vdd_high_dvdd_low and function_vdd_high_dvdd_low (slow, VDD 3.6 V, DVDD 1.08 V),
+       sign-off; the kit's sf corner, recorded (``make lsup-sf``); the skewed crossings
+       (``make crossings``).
+   * - S1
+     - With ladder weights taken from the ladder's own bench, fault 2 reproduces itself in the
+       model, and an ideal DAC already meets model_agree.
+     - high
+     - Weights fitted from single-bit runs, the model's own 256-code INL as a row, model_agree on
+       five draws.
+     - Not built yet: the model is listed in signoff/pending.
+   * - S2
+     - Once eu_core is extracted, a patch of ip/eu_m2m.sp alone no longer changes what is
+       simulated, so fault 1 stops being caught.
+     - high
+     - Fault 1 crosses the M-2M's tl and tr straps in layout/eu_core.py and ip/eu_m2m.sp alike,
+       built with ``make layout``.
+     - Fault m2m_branches_swapped in signoff/euptrim.toml (fails offset_cal_nominal), sign-off.
+   * - S3
+     - An exchange of one A and one B finger of the P pair's common centroid passes LVS.
+     - medium
+     - layout/rules.py measures the distance between the gate centroids of each matched group's
+       two nets on the GDS.
+     - Rules bench rows in signoff/eu_core.toml and fault p_pair_fingers_exchanged, sign-off of
+       eu_core.
+   * - S4
+     - A 200-draw record either draws the offsets without the summing circuit's current error
+       (biased) or resamples CI's few draws (its sigma known within 0.6-2.9 times).
+     - medium
+     - Each source has its own sigma, fitted to at least 30 transistor draws of the block benches.
+     - Not built yet: comes with the model (signoff/pending).
+   * - S5
+     - eu_m2m's series units (4u/20.45u) and branch units (4u/20u) cannot share one poly line
+       within LVS's 1%.
+     - medium
+     - The series units sit on their own gate segment in the same row and orientation; eu_m2m.sp
+       says why they are longer.
+     - LVS of eu_core, sign-off of eu_core.
+   * - S6
+     - The untrimmed offset's RMS of 4.2 mV left the narrowest trim span at 3.3 sigma, about 0.1%
+       of parts untrimmable.
+     - high
+     - The folding mirror at W/L 6 (4 x 12u/8u a side), the top sources at 4 x 50u/5u, the Miller
+       capacitors at 40 x 40 um (doc/design-notes.md, note 9).
+     - Row offset_raw_sigma (trimdc, 20 draws at tt, slow, fast, at most 3.1 mV), sign-off;
+       200 draws at each corner, recorded (``make trimdc-draws``, doc/trimdc-draws-*.md).
+   * - S7
+     - dacmain put every strobe in the middle of a ripple half-period, never on a ripple edge.
+     - medium
+     - A recorded sweep of the strobe's phase against the ripple edge; the bench's default moves to
+       the worst phase.
+     - ``make ripple-phase`` at slow and fast on trimdc's largest-offset draw, recorded
+       (doc/ripple-phase.md).

@@ -4,12 +4,15 @@
 .subckt eu_trimref vmid vtrim itref irm irh vdd vss
 
 *---- replica pair
-* One finger a side of the op-amp's P pair (10u/4u, 5 uA a side: its density), bulk at the common
-* source, gates at vmid and vtrim = vmid - dV. I2 - I1 = (gm_p/4) dV, about 0.5 uA at tt, so
+* One finger's worth a side of the op-amp's P pair (10u/4u, 5 uA a side: its density), drawn as two
+* 5u/4u fingers a side in ABBA so that the pair has a common centroid. Bulk at the common source,
+* gates at vmid and vtrim = vmid - dV. I2 - I1 = (gm_p/4) dV, about 0.5 uA at tt, so
 * s = 2 Iu / gm_p = (6/64)(gm_p/4) dV / gm_p = 3 dV / 128 = 0.469 mV at dV = 20 mV.
 * Sigma(Vth) 1.0 mV for the pair, 5% of dV: the largest error of s.
-xp1 d1  vmid  itref itref sg13_hv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp2 irm vtrim itref itref sg13_hv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp1a d1  vmid  itref itref sg13_hv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp1b d1  vmid  itref itref sg13_hv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp2a irm vtrim itref itref sg13_hv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp2b irm vtrim itref itref sg13_hv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 *---- difference mirror
 * W/L 0.6 at 4.75 uA, the network's current density, so its drains sit at the gate line's voltage.
