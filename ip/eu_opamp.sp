@@ -37,7 +37,7 @@ xmnb2 pl inn ntail vss sg13_hv_nmos w=11u l=7u as=3.74p ad=3.74p ps=22.68u pd=22
 
 *---- top sources
 * 40 uA a side, so the branch keeps 20 uA when the N pair takes 20 uA. 4 fingers of 50u/5u a side
-* (W/L 40, Vov about 0.2 V in the 0.35 V below vdd), drawn ABAB. The area, 1000 um^2 a side, holds
+* (W/L 40, Vov about 0.2 V in the 0.35 V below vdd), drawn ABBA ABBA. The area, 1000 um^2 a side, holds
 * their share of the untrimmed offset to about 0.8 mV.
 xmp1a pl vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
 xmp1b pl vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
@@ -56,7 +56,7 @@ xmp4 gp vbpc pr pr sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 *---- folding mirror
 * Low-voltage cascode mirror, 60 uA a side, gate at the left cascode's drain. Its current error,
 * through gm_p, was the main part of the untrimmed offset (about 3 of 4.2 mV rms at 60/3). 4 fingers
-* of 12u/8u a side (W/L 6), drawn ABAB: Vov about 0.33 V halves gm/I against W/L 20 and the area
+* of 12u/8u a side (W/L 6), drawn ABBA ABBA: Vov about 0.33 V halves gm/I against W/L 20 and the area
 * doubles, for about 1.3 mV. A larger gate area puts the mirror pole at nb too near the UGF (phase
 * margin 46 degrees at 80/8 with 30 x 30 um compensation). Vdsat 0.33 V below tl, tr at 0.45-0.55 V.
 xmn1a tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u

@@ -1,0 +1,110 @@
+euptrim coreloop: loop gain of eu_core alone as a unity-gain follower
+*==================================================================================================
+* coreloop.sp  phase margin of the drawn core as a follower
+*==================================================================================================
+
+*---- supplies
+vvdd vdd 0 {vdd}
+vvref vref_s 0 2.4
+rvref vref_s vref 10
+vibs ibs 0 {vdd}
+iib ibs ibias 10u
+rib ibs ibias 10meg
+cib ibs ibias 1p
+
+*---- balanced trim (c = 31, h = 1)
+vhigh high 0 {vdd}
+vlow low 0 0
+rt0 high t0 200
+rt1 high t1 200
+rt2 high t2 200
+rt3 high t3 200
+rt4 high t4 200
+rt5 low t5 200
+rtb0 low tb0 200
+rtb1 low tb1 200
+rtb2 low tb2 200
+rtb3 low tb3 200
+rtb4 low tb4 200
+rtb5 high tb5 200
+rh high h 200
+rhb low hb 200
+
+*---- input
+* Fed through the ladder's own output resistance (R, 27.4 kOhm at tt), as in the DAC.
+vin vin_s 0 1.2
+rin vin_s inp 27.4k
+
+*---- core, bias and divider
+xdiv vref vmid vtrim vsw 0 eu_middiv
+xbias ibias vbp vbpc vbnc itref vdd 0 eu_bias
+xcore inp inn out vsw vmid vtrim t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 h hb
++ itref ibias vbp vbpc vbnc vdd 0 eu_core
+
+*---- follower loop and load
+* Injected in series at INN, whose impedance is far above the driving OUT (Middlebrook).
+vinj inn out dc 0 ac 1
+cl out 0 10p
+rl out 0 10k
+
+.include $ROOT/ip/eu_core.sp
+.include $ROOT/ip/eu_opamp.sp
+.include $ROOT/ip/eu_m2m.sp
+.include $ROOT/ip/eu_halfstep.sp
+.include $ROOT/ip/eu_trimref.sp
+.include $ROOT/ip/eu_bias.sp
+.include $ROOT/ip/eu_middiv.sp
+
+.control
+set numdgt=10
+op
+let vs = v(vsw)
+set vsv = "$&vs"
+setplot const
+
+*---- inputs across both pairs and the hand-over
+let inputs = vector(6)
+let inputs[0] = 0.15
+let inputs[1] = 1.2
+let inputs[2] = $vsv - 0.15
+let inputs[3] = $vsv
+let inputs[4] = $vsv + 0.15
+let inputs[5] = 2.25
+
+let pm_min = 1000
+let ugf_min = 1e12
+let a0_min = 1000
+let i = 0
+while i lt 6
+  let level = inputs[i]
+  alter vin dc = $&level
+  ac dec 40 10 1g
+  let t = -v(out)/v(inn)
+  let tmag = mag(t)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tmag=1 fall=1
+  meas ac phu find tph at=ugf
+  meas ac a0 find tdb at=10
+  let pm = 180 + phu
+  set pmv = "$&pm"
+  set ugfv = "$&ugf"
+  set a0v = "$&a0"
+  setplot const
+  if $pmv lt pm_min
+    let pm_min = $pmv
+  end
+  if $ugfv lt ugf_min
+    let ugf_min = $ugfv
+  end
+  if $a0v lt a0_min
+    let a0_min = $a0v
+  end
+  let i = i + 1
+end
+
+echo "pm_deg = $&pm_min"
+echo "ugf_hz = $&ugf_min"
+echo "a0_db = $&a0_min"
+.endc
+.end
