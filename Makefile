@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/euptrim.toml
 
 
-.PHONY: all setup rtl test main signoff check clean logic-bench reset-test benches dacmain-draws trimdc-draws lsup-sf layout layout-png
+.PHONY: all setup rtl test main signoff check clean logic-bench reset-test benches dacmain-draws trimdc-draws lsup-sf layout layout-png crossings ripple-phase
 
 all: rtl
 
@@ -63,7 +63,7 @@ crossings:
 	status=$${PIPESTATUS[0]}; $(PYTHON) scripts/crossings.py build/crossings build/crossings.log && exit $$status
 
 # the StrongARM's strobe against the VDD ripple's edge, slow and fast, recorded in doc/ripple-phase.md
-ripple-phase: rtl
+ripple-phase: rtl layout
 	$(PYTHON) scripts/ripple_phase.py slow fast
 
 # eu_core's layout, drawn by one script from the kit's PCells (KLayout's Python module)

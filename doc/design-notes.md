@@ -109,3 +109,19 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   PSRR 36.4 dB at tt (41.1 before). All on the schematic with `signoff sim` from scratch configurations (not committed).
   Held by the row offset_raw_sigma (trimdc, 20 draws at tt, slow and fast, at most 3.1 mV) and the
   200-draw record (`make trimdc-draws`).
+
+## 10. The ladder's switches passed 0.1% of 2R at slow and hot
+- Seen: ladder_dc at the crossing slow and hot (ss, VDD 3.0 V, 105 C, wcs passives) in the first
+  `make crossings` run: r_on_ppm_of_2r 1009 against the ladder's budget of 1000 (0.1% of 2R), the
+  VREF-side pmos at 61.8 Ohm against the VSS-side nmos at 55.8 Ohm; 992 ppm at slow devices with
+  low passives (ss, 3.0 V, -40 C, bcs). Endpoint INL of the ladder alone was 0.069 LSB there.
+- Cause: the switches were sized for about 0.1% of 2R at tt (136u and 36u). Slow and hot devices
+  raise R_on by about 40% over tt while wcs passives raise 2R by only 12%, so the ratio that the
+  budget holds was left with no margin at the crossings.
+- Fix: both sides of every leg 12% wider (pmos 152u in 8 fingers, nmos 40u in 2 fingers, the
+  termination dummy too), which keeps the two sides equal at tt and the junction areas drawn for
+  the new fingers. Shown by ladder_dc (`signoff sim benches/crossings/crossings.toml ladder_dc
+  --corner ss_hot,ss_passives_low,ff_hot_low`, schematic): 901, 884 and 874 ppm, INL at most
+  0.078 LSB; and at the locked corners (`signoff sim benches/blocks/mixed.toml ladder_dc --corner
+  tt,slow,fast`): 725, 725 and 784 ppm, INL at most 0.067 LSB. The level shifters that drive the
+  legs see 12% more gate capacitance (about 0.22 pF on outb).
