@@ -105,11 +105,13 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - The folding mirror at W/L 6 (4 x 12u/8u a side), the top sources at 4 x 50u/5u, the Miller
        capacitors at 40 x 40 um (doc/design-notes.md, note 9).
      - Row offset_raw_sigma (trimdc, 20 draws at tt, slow, fast, at most 3.1 mV), sign-off;
-       200 draws at each corner, recorded (``make trimdc-draws``, doc/trimdc-draws-*.md).
+       200 draws at each corner, recorded (``make trimdc-draws``, doc/trimdc-draws-*.md): sigma
+       1.45-1.48 mV (95% interval up to 1.64 mV), schematic; the narrowest span at 8.5 sigma.
    * - S7
      - dacmain put every strobe in the middle of a ripple half-period, never on a ripple edge.
      - medium
      - A recorded sweep of the strobe's phase against the ripple edge; the bench's default moves to
        the worst phase.
      - ``make ripple-phase`` at slow and fast on trimdc's largest-offset draw, recorded
-       (doc/ripple-phase.md).
+       (doc/ripple-phase.md): five phases at slow and fast, two of them on a ripple edge; no phase
+       moved the trim word or the offset, so the default stays at 0.25 us.

@@ -125,3 +125,25 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   0.078 LSB; and at the locked corners (`signoff sim benches/blocks/mixed.toml ladder_dc --corner
   tt,slow,fast`): 725, 725 and 784 ppm, INL at most 0.067 LSB. The level shifters that drive the
   legs see 12% more gate capacitance (about 0.22 pF on outb).
+
+## 11. The whole DAC with the extracted core runs a limit cycle at code 255 (open)
+- Seen: dacmain at fast with the extracted eu_core (`signoff sim signoff/euptrim.toml dacmain
+  --corner fast --samples 0 --at ripple=0`): code_err_lsb 1.76 (row function missed), offset after
+  calibration 0.108 mV, DONE at edge 9. From the step to code 255 (580 us) OUT runs a limit cycle
+  of about 60 mV p-p at 125-127 kHz to the end of the run; VLAD follows it by 27 mV, the output PMOS
+  gate gp swings 0.43 V and the supply current 340-660 uA. The same at fast with ripple 0.05 V
+  (2.13 LSB) and at tt with VDD 3.6 V and DVDD 1.08 V (the run slowed to a crawl after 580 us). The
+  run took about 20 minutes against 3 for a clean one.
+- Not seen: on the schematic at fast (0.036 LSB, same deck); with the extracted core at slow
+  (0.022 LSB) and at tt (0.028 LSB); in the loop bench at codes 245, 250 and 255 at fast, extracted
+  (phase margin 68.8 degrees, UGF 3.29 MHz), so the main loop is stable in small signal there.
+- Reproduced in a static bench (the macro in RUN, trim code 31 with h = 0, `.option trtol=1`, the
+  ngspice setting that the d_cosim controller forces in dacmain, D stepped from 192 to 255): the
+  extracted core crawls as in dacmain, the schematic settles. With h = 1, with the default trtol, or
+  with code 255 applied from CAL without a step, the extracted core settles too.
+- Ruled out: the ripple (it ends at 450 us), the ladder's wider switches (note 10; an earlier deck
+  without them showed it), and the extracted wiring capacitance (the same deck with every parasitic
+  capacitor of eu_core removed still crawled past 580 us). The extraction's junction areas on gp,
+  gn, na and nb are about a third below the schematic's (11.7 against 17.7 um^2), which points at a
+  local loop of the class-AB control that the injection at INN does not open; not shown yet.
+- Status: open. The row function at fast stands in signoff/pending with this figure.
