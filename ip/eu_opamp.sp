@@ -106,6 +106,15 @@ xmno out gn vss vss sg13_hv_nmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68
 xcm1 out pr cap_cmim w=40u l=40u
 xcm2 out tr cap_cmim w=40u l=40u
 
+*---- gate damping of the output PMOS
+* The Miller current reaches gp through xmp4, so out -> xcm1 -> pr -> xmp4 -> gp -> xmpo is a local
+* loop, fastest when xmpo sources most (code 255 into 10 kOhm at vdd 3.6 V) and gp carries only
+* xmpo's small gate: 80-95 MHz, rung 0.79 a cycle on the schematic and grew into a limit cycle with
+* the extracted core (doc/design-notes.md). 0.3 pF to vdd in series with 15 kOhm (RC 4.5 ns) damps
+* it; the capacitor alone slows the main loop more for the same damping. Bottom plate on vdd.
+xrgp gp  gps vss rppd w=0.5u l=29u
+xcgp gps vdd cap_cmim w=14u l=14u
+
 *---- dump follower
 * NMOS follower at the cascodes' gate and current density (5 uA plus trim): tracks tl and tr
 xmnd  vdd  vbnc  dump vss sg13_hv_nmos w=5u l=1u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u

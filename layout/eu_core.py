@@ -634,7 +634,39 @@ def row_caps(cv, y0):
         cv.hw('M4', yb, min(xp, BUS[bus]) - 0.15, max(xp, BUS[bus]) + 0.15, bus)
         cv.via(BUS[bus], yb, bus, 'M3', 'M4')
         cv.bus_at[bus].append(yb)
+    row_snubber(cv, y0, yc)
     return yc + 40.6
+
+
+def row_snubber(cv, y0, yc):
+    """xrgp and xcgp, gp -> 15 kOhm -> gps -> 0.3 pF -> vdd, right of the Miller capacitors: the
+    rppd standing at the right edge, the MIM above the out pin; Metal4 to the gp and vdd.r buses."""
+    xm, ym = 46.0, yc + 24.0                    # MIM's lower left corner
+    xr, yr = 62.5, y0 + 4.0                     # rppd's lower left corner
+    cv.inst(pcell('cmim', w='14u', l='14u'), xm, ym)
+    cv.inst(pcell('rppd', w='0.5u', l='29u'), xr, yr)
+    xc = xr + 0.25
+    # foot of the resistor to gp: Metal1 pad up to Metal4, Metal4 across to the gp bus
+    yf = yr - 0.28
+    cv.via(xc, yf, 'gp', 'M1', 'M3')
+    cv.box('M3', xc - 0.15, yf - 0.25, xc + 0.15, yf + 0.25, 'gp')
+    cv.via(xc, yf, 'gp', 'M3', 'M4')
+    cv.hw('M4', yf, BUS['gp'] - 0.15, xc + 0.15, 'gp')
+    cv.via(BUS['gp'], yf, 'gp', 'M3', 'M4')
+    cv.bus_at['gp'].append(yf)
+    # head of the resistor to the top plate: Metal1 pad up to TopMetal1, a tongue into the plate
+    yh = yr + 29.28
+    cv.via(xc, yh, 'gps', 'M1', 'M3')
+    cv.box('M3', xc - 0.15, yh - 0.25, xc + 0.15, yh + 0.25, 'gps')
+    cv.via(xc, yh, 'gps', 'M3', 'TM1')
+    cv.box('TM1', xm + 13.0, yh - 1.0, xc + 0.9, yh + 1.0, 'gps')
+    # bottom plate to vdd: a Metal5 tongue out to the left, Metal4 to the vdd.r bus
+    yv = ym + 11.5
+    cv.box('M5', xm - 2.5, yv - 0.5, xm - 0.5, yv + 0.5, 'vdd')
+    cv.via(xm - 2.0, yv, 'vdd', 'M4', 'M5')
+    cv.hw('M4', yv, BUS['vdd.r'] - 0.15, xm - 1.85, 'vdd')
+    cv.via(BUS['vdd.r'], yv, 'vdd', 'M3', 'M4')
+    cv.bus_at['vdd.r'].append(yv)
 
 
 def row_casc(cv, y0):

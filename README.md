@@ -135,7 +135,7 @@ While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENC
 | ip/ | one block a file: eu_opamp, eu_m2m, eu_halfstep, eu_trimref, eu_core, eu_bias, eu_ladder, eu_middiv, eu_calsw, eu_comp, eu_lsup, eu_lsdown, and the top euptrim (instances only) |
 | layout/ | eu_core.py (the drawn core) and rules.py (LU.b, the wide-line spacing rules and the matched groups' centroids, measured on the GDS) |
 | rtl/ | euptrim_ctrl.sv (the controller), its d_cosim wrapper and its ngspice subcircuit |
-| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, lsup, coreloop) and their shared parts in benches/common/; benches/blocks/ holds block benches, benches/crossings/ the crossings' configuration (both outside CI) |
+| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop) and their shared parts in benches/common/; benches/blocks/ holds block benches, benches/crossings/ the crossings' configuration (both outside CI) |
 | euptrim_meas/ | the project's measurement code (INL/DNL, trim figures, waveform reading), run by signoff after the benches |
 | tests/ | pytest tests of the measurement code, the logic bench and reset test (tests/logic/), planted faults (tests/faults/) |
 | signoff/ | euptrim.limits.toml and eu_core.limits.toml (unchanged copies of the locked limits), euptrim.toml and eu_core.toml (the configurations), pending (open items) |

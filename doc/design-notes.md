@@ -126,24 +126,35 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   tt,slow,fast`): 725, 725 and 784 ppm, INL at most 0.067 LSB. The level shifters that drive the
   legs see 12% more gate capacitance (about 0.22 pF on outb).
 
-## 11. The whole DAC with the extracted core runs a limit cycle at code 255 (open)
+## 11. The whole DAC with the extracted core oscillated at code 255
 - Seen: dacmain at fast with the extracted eu_core (`signoff sim signoff/euptrim.toml dacmain
-  --corner fast --samples 0 --at ripple=0`): code_err_lsb 1.76 (row function missed), offset after
-  calibration 0.108 mV, DONE at edge 9. From the step to code 255 (580 us) OUT runs a limit cycle
-  of about 60 mV p-p at 125-127 kHz to the end of the run; VLAD follows it by 27 mV, the output PMOS
-  gate gp swings 0.43 V and the supply current 340-660 uA. The same at fast with ripple 0.05 V
-  (2.13 LSB) and at tt with VDD 3.6 V and DVDD 1.08 V (the run slowed to a crawl after 580 us). The
-  run took about 20 minutes against 3 for a clean one.
-- Not seen: on the schematic at fast (0.036 LSB, same deck); with the extracted core at slow
-  (0.022 LSB) and at tt (0.028 LSB); in the loop bench at codes 245, 250 and 255 at fast, extracted
-  (phase margin 68.8 degrees, UGF 3.29 MHz), so the main loop is stable in small signal there.
-- Reproduced in a static bench (the macro in RUN, trim code 31 with h = 0, `.option trtol=1`, the
-  ngspice setting that the d_cosim controller forces in dacmain, D stepped from 192 to 255): the
-  extracted core crawls as in dacmain, the schematic settles. With h = 1, with the default trtol, or
-  with code 255 applied from CAL without a step, the extracted core settles too.
-- Ruled out: the ripple (it ends at 450 us), the ladder's wider switches (note 10; an earlier deck
-  without them showed it), and the extracted wiring capacitance (the same deck with every parasitic
-  capacitor of eu_core removed still crawled past 580 us). The extraction's junction areas on gp,
-  gn, na and nb are about a third below the schematic's (11.7 against 17.7 um^2), which points at a
-  local loop of the class-AB control that the injection at INN does not open; not shown yet.
-- Status: open. The row function at fast stands in signoff/pending with this figure.
+  --corner fast --samples 0 --at ripple=0`, commit e70079d): code_err_lsb 1.76 (row function
+  missed) and a run of about 20 minutes against 3. From the step to code 255 OUT carried about
+  60 mV p-p to the end of the run; at the bench's 0.1 us print step it looked like a 125 kHz limit
+  cycle. The same at tt with VDD 3.6 V and DVDD 1.08 V; not on the schematic.
+- Found: a static deck (the macro in RUN, code stepped 192 -> 255, the dacmain bench's
+  `.option trtol=1`), run by hand at fast with every saved time point: the oscillation is at 80-85
+  MHz (a 12 ns period), aliased by the print step. A 20 uA, 3 ns current kick into OUT at code 255
+  from the operating point rang at 81 MHz and fell only to 0.79 of itself each cycle on the
+  schematic, and grew into the limit cycle with the extracted core. The same schematic with
+  `pre_layout=0` on the core's devices (the kit's switch that drops its estimate of the
+  overlap and fringe capacitance, which the extracted netlist sets) oscillated too (92.9 mV p-p),
+  and the extracted core with `pre_layout=1` on xmpo and xmno alone did not. The extraction's
+  junction areas and wiring capacitance were ruled out the same way (62 mV p-p without either).
+- Cause: the output stage's local loop, out -> xcm1 -> pr -> xmp4 -> gp -> xmpo -> out. The Miller
+  current reaches gp through the cascode, and gp carries only xmpo's small gate (20u/0.5u), so the
+  loop's gain is about Cc/C(gp) times gm(xmpo)/C(load): fastest where xmpo sources most (code 255
+  into 10 kOhm at VDD 3.6 V), with the pole at pr (the top sources' 200 um of drain since note 9)
+  inside it. The loop bench injects at INN and leaves this loop closed, so its 69 degrees at code
+  255 did not show it; a few fF of gate overlap decided between a slow ring and a limit cycle.
+- Fix: a series RC from gp to vdd in eu_opamp, 15 kOhm (rppd 0.5u/29u) and 0.3 pF (MIM 14 x 14
+  um), drawn right of the Miller capacitors. By hand, on the kick at fast with ideal parts in the
+  pre_layout=0 schematic: 0.2 pF or 0.5 pF alone on gp (half as much on gn) and 0.1 pF from gp
+  to out each left a slower ring; 1 kOhm or 3 kOhm in series with the Miller capacitors left it
+  oscillating; 0.3 pF with 15 kOhm
+  damped it best at codes 255, 128 and 4, and a second RC on gn added nothing. New bench ring
+  (the kick at codes 128 and 255) with the project row ring_decay (at most 0.1): 0.196 at fast on
+  the schematic before the fix, 0.021 at tt, slow and fast with the extracted core after it
+  (`signoff sim ... ring`). The loop bench's phase margin on the schematic fell by about 1.6
+  degrees (62.1 at fast, 64.0 at tt, 64.6 at slow).
+- Status: fixed; dacmain at fast with the extracted core gives code_err_lsb 0.035 in 2 minutes.
