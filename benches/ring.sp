@@ -2,11 +2,9 @@ euptrim ring: ring-down of OUT after a current kick, RUN at codes 128 and 255
 *==================================================================================================
 * ring.sp  damping of the buffer's fast modes
 *==================================================================================================
-* The loop bench opens the main loop at INN; the output stage's local loop (OUT -> xcm1 -> pr ->
-* xmp4 -> gp -> xmpo) stays closed there, and rang at 80-95 MHz (doc/design-notes.md). Here 20 uA
-* for 3 ns into OUT (about 6 mV on 10 pF) from the operating point; ring_decay is the largest
-* deviation from the final value 100-200 ns after the kick over the largest 10-50 ns after it, the
-* worse of codes 128 and 255 (xmpo at rest and sourcing 240 uA). Steps of at most 0.2 ns.
+* The loop bench opens the main loop at INN and leaves the output stage's local loop closed: a kick of
+* 20 uA for 3 ns into OUT shows its damping. ring_decay is the largest deviation 100-200 ns after
+* the kick over the largest 10-50 ns after it, the worse of codes 128 and 255.
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc

@@ -107,11 +107,9 @@ xcm1 out pr cap_cmim w=40u l=40u
 xcm2 out tr cap_cmim w=40u l=40u
 
 *---- gate damping of the output PMOS
-* The Miller current reaches gp through xmp4, so out -> xcm1 -> pr -> xmp4 -> gp -> xmpo is a local
-* loop, fastest when xmpo sources most (code 255 into 10 kOhm at vdd 3.6 V) and gp carries only
-* xmpo's small gate: 80-95 MHz, rung 0.79 a cycle on the schematic and grew into a limit cycle with
-* the extracted core (doc/design-notes.md). 0.3 pF to vdd in series with 15 kOhm (RC 4.5 ns) damps
-* it; the capacitor alone slows the main loop more for the same damping. Bottom plate on vdd.
+* out -> xcm1 -> pr -> xmp4 -> gp -> xmpo is a local loop that the main loop's compensation leaves
+* fast: it rang at 80-95 MHz with xmpo sourcing 240 uA (note 11 of the design notes). The series RC
+* (RC 4.5 ns) damps it; a capacitor alone slows the main loop more for the same damping.
 xrgp gp  gps vss rppd w=0.5u l=29u
 xcgp gps vdd cap_cmim w=14u l=14u
 
