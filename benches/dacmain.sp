@@ -1,4 +1,7 @@
 euptrim dacmain: the whole DAC with its controller, from power-up through calibration to five codes
+*==================================================================================================
+* dacmain.sp  whole DAC with its controller, power-up to codes
+*==================================================================================================
 * Timeline (the same numbers stand in euptrim_meas/post.py, DACMAIN_*):
 *   0-20 us VDD ramps up; RST_N low until 30 us; CLK 20 kHz, rising edges at 50.25, 100.25, ... us,
 *   so the 9th edge after RST_N's release is at 450.25 us; code 128 during calibration, then 4, 64,

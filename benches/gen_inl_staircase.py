@@ -1,11 +1,7 @@
-"""Write benches/common/inl_staircase.inc: the D[7:0] pins of the inl bench as DVDD-level PWL sources
-with 2 ns edges through 200 Ohm, stepping the code 4, 5, ..., 255, each held HOLD from (c - 4) HOLD.
-
-    python3 benches/gen_inl_staircase.py      (make benches; the .inc is committed with this generator)
-
-The hold and the first code are euptrim_meas.post's INL_HOLD and INL_FIRST; the file is generated
-because a staircase of 252 codes is 500 PWL corners.
-"""
+#==================================================================================================
+# gen_inl_staircase.py  generator of the inl bench's code staircase
+#==================================================================================================
+# The .inc is generated because a staircase of 252 codes is 500 PWL corners.
 from pathlib import Path
 import sys
 

@@ -1,12 +1,10 @@
 euptrim inl: calibration by trimdc's search, then codes 4..255 as a staircase in RUN
-* Writes inl_codes.txt (wrdata over time: the D pins, V(OUT), V(VREF pin), DVDD); euptrim_meas.post
-* inl reads OUT at the end of each code's 1 us hold, checks the pins' code there, and computes
-* endpoint INL and DNL over codes 4..255, and offset, gain and full-scale error.
-* A staircase transient and not 252 operating points: each code change flips level-shifter latches,
-* which a DC solution reaches only by gmin stepping, and a point whose solution fails falls back to a
-* transient operating point (seen in a first cut as a DC sweep). 1 us a code is over three times
-* the full-scale settling time (settle bench), and no code step is larger. The time step is at most
-* 0.2 us (ngspice takes the lesser of TSTEP and the span/50 as its largest step).
+*==================================================================================================
+* inl.sp  INL and DNL after calibration
+*==================================================================================================
+* A staircase transient rather than 252 operating points: each code change flips level-shifter
+* latches, which a DC solution reaches only by gmin stepping, and a failed point falls back to a
+* transient operating point. 1 us a code is over three times the full-scale settling time.
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc

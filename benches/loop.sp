@@ -1,11 +1,12 @@
 euptrim loop: the buffer's unity-gain loop gain by voltage injection in the S3 path, RUN
-* The loop (op-amp OUT -> S3 -> INN) is opened for AC only by a series source between eu_calsw's
-* INN terminal and the op-amp's input, where the impedance looking back (S3's on-resistance to OUT) is
-* far below the op-amp's input impedance (Middlebrook's voltage injection). So the bench builds the
-* macro from its blocks as ip/euptrim.sp does, with the level shifters only where a pin needs them;
-* the load on OUT is 10 pF || 10 kOhm and the comparator's input. Loop gain T = -V(inn_sw)/V(inn_op).
-* At codes 16, 128, 240 and at the codes nearest VSW - 0.15 V, VSW and VSW + 0.15 V (the P-to-N
-* hand-over, VSW measured first): pm_deg (the worst), ugf_hz (the least), a0_db (the least at 10 Hz).
+*==================================================================================================
+* loop.sp  loop gain by voltage injection
+*==================================================================================================
+* The loop is opened for AC only, by a series source between eu_calsw's INN terminal and the
+* op-amp's input, where S3's on-resistance looking back is far below the op-amp's input impedance.
+* The bench therefore builds the macro from its blocks as ip/euptrim.sp does, with level shifters only
+* where a pin needs them. The codes are 16, 128, 240 and those nearest VSW - 0.15 V, VSW and
+* VSW + 0.15 V (the hand-over), VSW measured first.
 .include $ROOT/benches/common/supplies.inc
 .include $ROOT/benches/common/code_dc.inc
 * trim at the balanced code (c = 31: t5 low, h high), RUN (CAL = 0, CMPCLK = 0): DVDD-level pins

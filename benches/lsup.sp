@@ -1,10 +1,9 @@
 euptrim lsup: eu_lsup's delay and static current into the heaviest load it drives
-* The code shifters drive a ladder leg's switch gates from outb (pmos 136u/0.4u and nmos 36u/0.45u,
-* about 0.2 pF) and the trim networks' switches from out; 0.2 pF on outb and 0.1 pF on out.
-* The row that runs it sets VDD 3.6 V with DVDD 1.08 V at the slow corner (ss, -40 C): the pull-downs
-* get the least gate drive against cross-coupled pmos at the full VDD. The same case with fast pmos
-* (process sf) is run outside CI by `make lsup-sf` and recorded in doc/design_review.rst.
-* Figures: tpd_ns (the worst of the four 50%-50% delays), i_static_na (both states, both supplies).
+*==================================================================================================
+* lsup.sp  level shifter delay into its heaviest load
+*==================================================================================================
+* outb drives a ladder leg's switch gates (about 0.2 pF) and out the trim switches (0.1 pF). The
+* case with fast pmos (process sf) runs outside CI by `make lsup-sf`.
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * input: DVDD-high PWL, 2 ns edges, through 200 Ohm

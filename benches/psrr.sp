@@ -1,5 +1,7 @@
 euptrim psrr: rejection of a VDD tone at mid-code, RUN, closed loop, load on
-* AC from VDD to OUT with the balanced trim; psrr_db = -20 log10 |V(OUT)/V(VDD)| at 100 kHz.
+*==================================================================================================
+* psrr.sp  supply rejection at mid-code
+*==================================================================================================
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc

@@ -1,9 +1,9 @@
 euptrim settle: full-scale steps, code 4 -> 255 at 10 us -> 4 at 30 us, 2 ns edges, RUN
-* The trim is held at the balanced code (c = 31, h = 1): settling does not depend on it. Writes
-* settle.txt (V(OUT), V(VREF)); euptrim_meas.post settle prints settle_us, the worse of the two edges'
-* times from the code's edge at the pins until OUT stays within 0.5 LSB of its final value.
-* (Timeline also in euptrim_meas/post.py, SETTLE_*.) Time steps of at most 5 ns (TSTEP) resolve the
-* settling time to a few ns.
+*==================================================================================================
+* settle.sp  full-scale settling, 4 to 255 to 4
+*==================================================================================================
+* The timeline is also in euptrim_meas/post.py (SETTLE_*). The trim stays balanced, since settling does
+* not depend on it, and time steps of at most 5 ns resolve the settling time to a few ns.
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc

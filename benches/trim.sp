@@ -1,9 +1,9 @@
 euptrim trim: the trim networks seen at the follower output, RUN at code 128 (the follower at VMID)
-* Every trim code c = 0..63 with h = 0, then c = 63 with h = 1 and the balanced c = 31 with h = 1, as
-* a DC sweep of the index 0..65 (trim_sweep.inc); writes trim_codes.txt (wrdata over the index:
-* V(OUT)). euptrim_meas.post trim prints span_neg_mv (balanced to c0 h0), span_pos_mv (balanced to
-* c63 h1), step_max_mv (neighbouring codes, h = 0) and half_mv; input-referred, since the
-* follower's gain is one.
+*==================================================================================================
+* trim.sp  trim codes seen at the follower output
+*==================================================================================================
+* One DC sweep of an index 0-65 (trim_sweep.inc) covers c = 0-63 with h = 0, c = 63 with h = 1 and the
+* balanced code; the follower's gain is one, so the figures are input-referred.
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 .include $ROOT/benches/common/supplies.inc

@@ -1,15 +1,14 @@
-"""Static linearity of a DAC transfer curve (endpoint definitions).
-
-With V(k) the output at code k over codes k0..k1 (the first and last measured codes):
-  slope          a = (V(k1) - V(k0)) / (k1 - k0)             the measured LSB
-  endpoint line  L(k) = V(k0) + a (k - k0)
-  INL(k)         = (V(k) - L(k)) / a                            [LSB]
-  DNL(k)         = (V(k+1) - V(k)) / a - 1,  k0 <= k < k1      [LSB]
-Against the ideal transfer V_ideal(k) = k VREF / 2^N, with LSB_ideal = VREF / 2^N:
-  offset error   = L(0) / LSB_ideal                             [LSB]  (the endpoint line at code 0)
-  gain error     = (a / LSB_ideal - 1) (2^N - 1)                [LSB]  (over the full scale)
-  full-scale err = (V(2^N - 1) - V_ideal(2^N - 1)) / LSB_ideal  [LSB]  (the line where k1 < 2^N - 1)
-"""
+#==================================================================================================
+# linearity.py  endpoint INL, DNL and static errors
+#==================================================================================================
+# With V(k) the output at code k over the measured codes k0..k1:
+#   slope          a = (V(k1) - V(k0)) / (k1 - k0)
+#   endpoint line  L(k) = V(k0) + a (k - k0)
+#   INL(k)         = (V(k) - L(k)) / a                            [LSB]
+#   DNL(k)         = (V(k+1) - V(k)) / a - 1                      [LSB]
+#   offset error   = L(0) / LSB_ideal                             [LSB]
+#   gain error     = (a / LSB_ideal - 1) (2^N - 1)                [LSB]
+#   full-scale err = (V(2^N - 1) - V_ideal(2^N - 1)) / LSB_ideal  [LSB]  (the line where k1 < 2^N - 1)
 import numpy as np
 
 from .table import MeasureError

@@ -1,14 +1,8 @@
-"""Figures that the benches' decks leave as tables, computed after each run (signoff's `post`).
-
-    python3 -m euptrim_meas.post inl      reads $SIGNOFF_DIR/inl_codes.txt
-    python3 -m euptrim_meas.post trim     reads $SIGNOFF_DIR/trim_codes.txt
-    python3 -m euptrim_meas.post dacmain  reads $SIGNOFF_DIR/dacmain.txt
-    python3 -m euptrim_meas.post settle   reads $SIGNOFF_DIR/settle.txt
-
-Each prints 'name = number' lines in the unit of the locked row and exits non-zero when it cannot
-measure. The bench timing that dacmain and settle need is fixed here and in their decks alike
-(DACMAIN_* and SETTLE_* below), each stated once.
-"""
+#==================================================================================================
+# post.py  figures from the benches' tables
+#==================================================================================================
+# The bench timing that dacmain and settle need is fixed here and in their decks alike (DACMAIN_* and
+# SETTLE_*), each stated once.
 import os
 import sys
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""Reading the numeric tables that the benches write with ngspice's wrdata."""
+#==================================================================================================
+# table.py  reading wrdata tables
+#==================================================================================================
 import math
 from pathlib import Path
 

@@ -1,12 +1,12 @@
-"""Trim-network figures from the follower output at the trim codes (the trim bench).
-
-The follower's output moves by -Vtrim (a set bit raises the correction and lowers OUT), so every
-figure is a magnitude of an output difference, input-referred through the unity gain:
-  span_neg = |OUT(c0, h0)  - OUT(c31, h1)|      balanced down to the lowest code
-  span_pos = |OUT(c63, h1) - OUT(c31, h1)|      balanced up to the highest code
-  step_max = max over c of |OUT(c+1, h0) - OUT(c, h0)|
-  half     = |OUT(c31, h1) - OUT(c31, h0)|
-"""
+#==================================================================================================
+# trimsteps.py  trim figures at the follower output
+#==================================================================================================
+# A set bit raises the correction and lowers OUT, so every figure is the magnitude of an output
+# difference, input-referred through the unity gain:
+#   span_neg = |OUT(c0, h0)  - OUT(c31, h1)|
+#   span_pos = |OUT(c63, h1) - OUT(c31, h1)|
+#   step_max = max over c of |OUT(c+1, h0) - OUT(c, h0)|
+#   half     = |OUT(c31, h1) - OUT(c31, h0)|
 import numpy as np
 
 from .table import MeasureError

@@ -1,4 +1,6 @@
-"""Figures read from transient waveforms sampled on a uniform or non-uniform time scale."""
+#==================================================================================================
+# waves.py  figures from transient waveforms
+#==================================================================================================
 import numpy as np
 
 from .table import MeasureError

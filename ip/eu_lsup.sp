@@ -1,25 +1,29 @@
-* eu_lsup: DVDD (1.08-1.32 V) to VDD (3.0-3.6 V) level shifter, cross-coupled, zero static current.
-* out follows in, outb is its inverse; both VDD level, each drives ~100 fF of switch gates plus wire.
-* Worst case: vdd 3.6 V, dvdd 1.08 V, -40 C, slow nmos (ss, sf): the hv pull-downs see only 1.08 V of
-* gate drive against cross-coupled pmos driven by the full 3.6 V, so the pmos are long and narrow.
+*==================================================================================================
+* eu_lsup.sp  DVDD to VDD level shifter, cross-coupled
+*==================================================================================================
+* The hardest case is vdd 3.6 V with dvdd 1.08 V, cold, slow nmos: the hv pull-downs see only 1.08 V
+* of gate drive against pmos driven by 3.6 V, so the cross-coupled pmos are long and narrow.
 .subckt eu_lsup in out outb dvdd vdd vss
-* input inverter on DVDD (lv): gives the complement for the second pull-down; minimum-ish, it drives ~10 fF
-xmi1 inb in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+*---- input inverter on DVDD
+* lv devices, near minimum: about 10 fF of load
+xmi1 inb in vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmi2 inb in dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* hv pull-downs: only 1.08 V gate drive at slow and cold (Vth ~0.75 V), so wide and at minimum L
-xmn1 xl in vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+*---- pull-downs
+* only 1.08 V of gate drive at slow and cold (Vth about 0.75 V): wide, minimum L
+xmn1 xl in  vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmn2 xh inb vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* cross-coupled loads: weak (W/L 0.6/1.5) so the pull-downs win by > 10x at sf/-40/3.6 V
+*---- cross-coupled loads
+* W/L 0.6/1.5: the pull-downs win by more than 10x at sf, -40 C, 3.6 V
 xmp1 xl xh vdd vdd sg13_hv_pmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmp2 xh xl vdd vdd sg13_hv_pmos w=0.6u l=1.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* output inverters, one on each side so the latch nodes stay equally loaded (~5 fF each);
-* 2u/4u give ~2-3 ns edges into 100 fF plus wire
-xmn3 out xl vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp3 out xl vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+*---- output inverters
+* one a side, so the latch nodes stay equally loaded; 2u/4u give 2-3 ns edges into 100 fF
+xmn3 out  xl vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp3 out  xl vdd vdd sg13_hv_pmos w=4u l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn4 outb xh vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp4 outb xh vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* wire loads of the internal nodes
-xcw1 xl vss cparasitic c=2f
-xcw2 xh vss cparasitic c=2f
+xmp4 outb xh vdd vdd sg13_hv_pmos w=4u l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+*---- wire loads
+xcw1 xl  vss cparasitic c=2f
+xcw2 xh  vss cparasitic c=2f
 xcw3 inb vss cparasitic c=2f
 .ends eu_lsup

@@ -1,9 +1,9 @@
-* euptrim_ctrl in ngspice: the compiled SystemVerilog controller in a d_cosim instance (Icarus),
-* with its pins at DVDD level. The deck defines the model euptrim_ctrl_vvp, since only the deck
-* knows where the build put the compiled controller:
-*   .model euptrim_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/euptrim_ctrl_cosim.vvp"]
-* Inputs are read at DVDD/2 (adc_bridge); outputs leave through the kit's sg13g2_buf_1 on DVDD, as
-* the synthesised controller's output buffers would drive the level shifters of the macro.
+*==================================================================================================
+* euptrim_ctrl.spice  the controller in ngspice through d_cosim
+*==================================================================================================
+* The deck defines the model euptrim_ctrl_vvp, since only the deck knows where the build put the
+* compiled controller. Outputs leave through the kit's sg13g2_buf_1 on DVDD, as the synthesised
+* controller's output buffers would drive the macro's level shifters.
 .subckt euptrim_ctrl clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal cmpclk done dvdd vss
 .model euptrim_ctrl_in adc_bridge in_low={0.45*dvdd} in_high={0.55*dvdd} rise_delay=1p fall_delay=1p
 .model euptrim_ctrl_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n input_load=1f
@@ -13,11 +13,11 @@ aout [ddone dcmpclk dcal dt6 dt5 dt4 dt3 dt2 dt1 dt0] [adone acmpclk acal at6 at
 xbdone   done   adone   dvdd vss sg13g2_buf_1
 xbcmpclk cmpclk acmpclk dvdd vss sg13g2_buf_1
 xbcal    cal    acal    dvdd vss sg13g2_buf_1
-xbt6 trim6 at6 dvdd vss sg13g2_buf_1
-xbt5 trim5 at5 dvdd vss sg13g2_buf_1
-xbt4 trim4 at4 dvdd vss sg13g2_buf_1
-xbt3 trim3 at3 dvdd vss sg13g2_buf_1
-xbt2 trim2 at2 dvdd vss sg13g2_buf_1
-xbt1 trim1 at1 dvdd vss sg13g2_buf_1
-xbt0 trim0 at0 dvdd vss sg13g2_buf_1
+xbt6     trim6  at6     dvdd vss sg13g2_buf_1
+xbt5     trim5  at5     dvdd vss sg13g2_buf_1
+xbt4     trim4  at4     dvdd vss sg13g2_buf_1
+xbt3     trim3  at3     dvdd vss sg13g2_buf_1
+xbt2     trim2  at2     dvdd vss sg13g2_buf_1
+xbt1     trim1  at1     dvdd vss sg13g2_buf_1
+xbt0     trim0  at0     dvdd vss sg13g2_buf_1
 .ends euptrim_ctrl

@@ -1,7 +1,8 @@
-// euptrim_ctrl_cosim: the controller as ngspice's d_cosim sees it, one input vector and one output
-// vector (d_cosim maps the ports in order, most significant bit first).
-//   din  = {clk, rst_n, cmp}
-//   dout = {done, cmpclk, cal, trim[6:0]}
+//=================================================================================================
+// euptrim_ctrl_cosim.sv  the controller as d_cosim sees it
+//=================================================================================================
+// d_cosim maps the ports in order, most significant bit first: din = {clk, rst_n, cmp},
+// dout = {done, cmpclk, cal, trim[6:0]}.
 `timescale 1ns / 1ps
 module euptrim_ctrl_cosim (
     input  logic [2:0] din,

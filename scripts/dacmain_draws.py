@@ -1,15 +1,10 @@
-"""R1 of the design review, outside CI: the whole DAC calibrating itself in a transient (dacmain) on
-mismatch draws of trimdc's 20 at one corner: the draw with the largest untrimmed offset, and up to
-three more whose untrimmed offset lies between 2 and 5 mV.
-
-    make dacmain-draws [CORNER=tt]    writes doc/dacmain-draws-CORNER.md (generated; committed)
-
-signoff runs trimdc's 20 draws and dacmain on nominal devices; each chosen draw N is then run from a
-copy of that dacmain deck whose header is made the same as trimdc's sample N (the kit's mismatch
-libraries and seed N), checked line by line against it. The draw is the same one when the decks
-expand the macro's devices in the same order (xdut first in both), which the trim word shows: the
-transient must end on trimdc's word or its neighbour.
-"""
+#==================================================================================================
+# dacmain_draws.py  the whole DAC on trimdc's largest-offset draws
+#==================================================================================================
+# Each chosen draw N runs from a copy of signoff's dacmain deck whose header is made the same as
+# trimdc's sample N, checked line by line. The draw is the same one when the decks expand the macro's
+# devices in the same order (xdut first in both), which the trim word shows: the transient must end
+# on trimdc's word or its neighbour.
 import csv
 import os
 import re

@@ -1,8 +1,9 @@
 #!/bin/sh
-# The level shifters' hardest case with fast pmos against slow nmos (process sf), VDD 3.6 V, DVDD 1.08 V,
-# -40 C, outside CI (the locked corners hold no sf corner): signoff writes the lsup bench's deck at the
-# slow corner and that VDD and DVDD, this script runs a copy of it with the kit's sf MOS corner and
-# prints its figures. Usage: make lsup-sf (results recorded in doc/design_review.rst).
+#==================================================================================================
+# lsup_sf.sh  level shifter at its hardest case, process sf
+#==================================================================================================
+# The locked corners hold no sf corner: signoff writes the lsup deck at slow with VDD 3.6 V and DVDD
+# 1.08 V, and a copy of it runs with the kit's sf MOS corner.
 set -eu
 out=build/lsup_sf
 rm -rf "$out"

@@ -1,13 +1,7 @@
-"""Write the README's table of results from a whole `signoff run` of signoff/euptrim.toml.
-
-    python3 scripts/results_table.py [RUN_FOLDER]     (default build/signoff/euptrim)
-
-Reads RUN_FOLDER/report.json (signoff's verdict on each row of the spec check, in its own words)
-and RUN_FOLDER/spec/values.csv (each figure with its corner and the netlist it came from), and the
-rows' figures and limits from signoff/euptrim.limits.toml and signoff/euptrim.toml. It judges
-nothing itself: each row's status is signoff's. Rewrites the part of README.md between the
-results markers; the table says that it is generated and from which run.
-"""
+#==================================================================================================
+# results_table.py  README results table from a sign-off run
+#==================================================================================================
+# It judges nothing itself: each row's status is signoff's own text.
 import csv
 import json
 import re

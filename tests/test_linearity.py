@@ -1,4 +1,6 @@
-"""euptrim_meas.linearity against synthetic transfer curves with known errors."""
+#==================================================================================================
+# test_linearity.py  linearity against synthetic transfer curves
+#==================================================================================================
 import numpy as np
 import pytest
 

@@ -1,5 +1,6 @@
-"""The benches' post-processing end to end: tables with a known answer give it, and a missing or
-garbled table makes the command fail (exit 1), so signoff sees no figure."""
+#==================================================================================================
+# test_post.py  benches' post-processing end to end
+#==================================================================================================
 import numpy as np
 import pytest
 

@@ -1,4 +1,6 @@
-"""Reading bench tables: good files parse, missing or garbled ones fail."""
+#==================================================================================================
+# test_table.py  reading bench tables
+#==================================================================================================
 import pytest
 
 from euptrim_meas.table import MeasureError, emit, read_wrdata

@@ -1,4 +1,6 @@
-"""Trim figures from a synthetic follower output with a known step."""
+#==================================================================================================
+# test_trimsteps.py  trim figures from a synthetic follower
+#==================================================================================================
 import numpy as np
 import pytest
 

@@ -1,4 +1,6 @@
-"""Waveform figures on synthetic waveforms with known answers."""
+#==================================================================================================
+# test_waves.py  waveform figures from synthetic waves
+#==================================================================================================
 import numpy as np
 import pytest
 

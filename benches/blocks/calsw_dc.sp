@@ -1,4 +1,7 @@
 eu_calsw DC: R_on of S1..S4 across their signal ranges, off-leakage in RUN and in CAL
+*==================================================================================================
+* calsw_dc.sp  switch resistance and leakage of eu_calsw
+*==================================================================================================
 vvdd vdd 0 {vdd}
 * signal sources: vlad (ladder), vmid (divider), out (op-amp output)
 vvlad vlad 0 1.2

@@ -1,4 +1,7 @@
 eu_comp decision time and kickback: four strobes (+0.2 mV, -0.2 mV, inp at 0 V, inp at vdd)
+*==================================================================================================
+* comp_decide.sp  comparator decision time and kickback
+*==================================================================================================
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * the strobe: DVDD-level PWL, 2 ns edges, through 200 Ohm into eu_lsup (as the controller drives it)

@@ -1,4 +1,7 @@
 eu_ladder DC: all 256 codes as operating points; vlad, endpoint INL/DNL, vref current, switch R_on
+*==================================================================================================
+* ladder_dc.sp  ladder transfer at every code
+*==================================================================================================
 vvdd vdd 0 {vdd}
 * vref 2.4 V through 10 Ohm
 vref vrefs 0 2.4

@@ -1,4 +1,7 @@
 eu_lsdown delay and static current: VDD-level PWL in, a kit inverter (sg13g2_inv_1) as load
+*==================================================================================================
+* lsdown_delay.sp  down-shifter delay and static current
+*==================================================================================================
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vdvddl dvddl 0 {dvdd}

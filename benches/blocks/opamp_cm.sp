@@ -1,4 +1,7 @@
 opamp_cm: eu_opamp's follower loop across the input common mode: phase margin, input gm, hand-over
+*==================================================================================================
+* opamp_cm.sp  op-amp follower across the common mode
+*==================================================================================================
 * vcm points: 0.05, 1.2, vsw-0.15, vsw, vsw+0.15, 2.25 V with vsw = 1.8 V (cm1..cm6 in that order).
 * DC path out -> inn through 1 GH, inn AC-grounded by 1 F: out/inp is the follower's loop gain.
 vdd vdd 0 {vdd}

@@ -1,4 +1,7 @@
 opamp_ol: open-loop gain and phase of eu_opamp at vcm 1.2 V, into 10 pF || 10 kOhm
+*==================================================================================================
+* opamp_ol.sp  op-amp open-loop gain and phase
+*==================================================================================================
 * The follower's DC path runs out -> inn through 1 GH, and inn is AC-grounded by 1 F, so the op-amp
 * biases itself as the follower does while the AC gain out/inp is the loop gain (unit feedback).
 * op-amp and bias block on separate {vdd} sources so each one's current reads apart

@@ -1,4 +1,7 @@
 opamp_os: eu_opamp as a follower at VMID: offset, shift per uA sunk out of tl / tr, tl tr dump voltages
+*==================================================================================================
+* opamp_os.sp  op-amp follower offset and trim shift
+*==================================================================================================
 vdd vdd 0 {vdd}
 vbs vbs 0 {vdd}
 ib vbs ibias dc 10u

@@ -1,4 +1,7 @@
 opamp_sr: eu_opamp follower slew rate and settling, 0.05 V <-> 2.35 V steps, into 10 pF || 10 kOhm
+*==================================================================================================
+* opamp_sr.sp  op-amp slew rate and settling
+*==================================================================================================
 vdd vdd 0 {vdd}
 vbs vbs 0 {vdd}
 ib vbs ibias dc 10u

@@ -1,4 +1,7 @@
 trimnet_dc: eu_trimref + eu_m2m + eu_halfstep, folding nodes held at vterm through 1 kOhm
+*==================================================================================================
+* trimnet_dc.sp  trim network currents at DC
+*==================================================================================================
 .param vterm=0.5 doff=0
 vdd vdd 0 {vdd}
 * VREF through 10 Ohm into the divider

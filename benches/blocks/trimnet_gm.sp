@@ -1,4 +1,7 @@
 trimnet_gm: gm of one P-pair side (hv pmos 40u/4u, 20 uA, gate 1.2 V, drain 0.5 V), bulk at source and at vdd
+*==================================================================================================
+* trimnet_gm.sp  gm of one P-pair side
+*==================================================================================================
 vdd vdd 0 {vdd}
 vg g 0 1.2
 vd d 0 0.5

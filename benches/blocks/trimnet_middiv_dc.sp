@@ -1,4 +1,7 @@
 middiv_dc: eu_middiv taps and VREF current, VREF 2.4 V through 10 Ohm
+*==================================================================================================
+* trimnet_middiv_dc.sp  divider taps and VREF current
+*==================================================================================================
 vref vrefs 0 2.4
 rref vrefs vref 10
 xdiv vref vmid vtrim vsw 0 eu_middiv

@@ -1,5 +1,6 @@
-* RUN with the balanced trim (c = 31, h = 1), control lines after macro.inc: for benches whose figure
-* does not depend on the trim. Leaves the shell variable `hi` (DVDD).
+*==================================================================================================
+* balanced.ctl  RUN with the balanced trim
+*==================================================================================================
 op
 let dv = v(dvdd)
 set hi = "$&dv"

@@ -1,4 +1,6 @@
-* euptrim bench code pins: D[7:0] on DC sources at DVDD level through 200 Ohm, code 128 to start
+*==================================================================================================
+* code_dc.inc  code pins on DC sources, code 128
+*==================================================================================================
 vd7 d7_s 0 {dvdd}
 vd6 d6_s 0 0
 vd5 d5_s 0 0

@@ -1,7 +1,6 @@
-* The euptrim macro with CAL and CMPCLK on DC sources at DVDD level through 200 Ohm, for benches
-* that step the pins with `alter` between operating points or hold them through a small-signal run.
-* Start: CAL = 1, CMPCLK = 0 (valid = 0: open loop in CAL). The TRIM pins come from trim_dc.inc or
-* trim_sweep.inc, the code pins from code_dc.inc or code_sweep.inc. Load: 10 pF || 10 kOhm on OUT.
+*==================================================================================================
+* macro.inc  the macro with CAL and CMPCLK on DC sources
+*==================================================================================================
 vcal cal_s 0 {dvdd}
 rcal cal_s cal 200
 vcck cck_s 0 0

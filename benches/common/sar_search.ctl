@@ -1,7 +1,8 @@
-* The calibration's search as operating points (control lines, included inside .control after
-* macro_dc.inc). Each step keeps the bit on trial when OUT > VMID, as euptrim_ctrl does, in the
-* order b5 b4 b3 b2 b1 b0 h. Leaves the pins in CAL with the trim found, the shell variable `hi`
-* (DVDD) and k0..k6 (the bits kept).
+*==================================================================================================
+* sar_search.ctl  the calibration search as operating points
+*==================================================================================================
+* Each step keeps the bit on trial when OUT > VMID, as euptrim_ctrl does, b5 first and h last; the
+* bits kept are left in k0..k6 and DVDD in the shell variable hi.
 op
 let dv = v(dvdd)
 set hi = "$&dv"

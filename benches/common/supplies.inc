@@ -1,6 +1,7 @@
-* euptrim bench supplies (static): VDD = {vdd}, DVDD = {dvdd}, VREF 2.4 V through 10 Ohm, and IBIAS
-* 10 uA from its own supply with 10 MOhm || 1 pF across it. The VDD source is vvdd (its current is
-* the IP's supply current).
+*==================================================================================================
+* supplies.inc  static supplies, VREF and IBIAS
+*==================================================================================================
+* vvdd's current is the macro's supply current
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vvref vref_s 0 2.4

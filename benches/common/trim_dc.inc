@@ -1,5 +1,6 @@
-* TRIM[6:0] on DC sources at DVDD level through 200 Ohm, stepped with `alter`. Start: c = 32, h = 0
-* (bit 5 on trial, as after reset).
+*==================================================================================================
+* trim_dc.inc  trim pins on DC sources, c = 32, h = 0
+*==================================================================================================
 vt6 t6_s 0 0
 vt5 t5_s 0 {dvdd}
 vt4 t4_s 0 0

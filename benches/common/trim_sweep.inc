@@ -1,6 +1,8 @@
-* TRIM[6:0] pins for a DC sweep of the trim: the swept source vtidx (volts = index) sets the pins,
-* each a DVDD-level source through 200 Ohm. Index 0..63: c = index, h = 0; index 64: c = 63, h = 1;
-* index 65: c = 31, h = 1 (balanced). A DC sweep starts each point from the last one's solution.
+*==================================================================================================
+* trim_sweep.inc  trim pins for a DC sweep of the code
+*==================================================================================================
+* The swept source vtidx (volts = index) sets the pins: index 0-63 gives c = index with h = 0, 64 gives
+* c = 63 with h = 1, and 65 the balanced code (c = 31, h = 1).
 vtidx tidx 0 0
 btc tc 0 v = v(tidx) < 63.5 ? v(tidx) : (v(tidx) < 64.5 ? 63 : 31)
 bt6 t6_s 0 v = {dvdd}*(v(tidx) > 63.5 ? 1 : 0)
