@@ -1,15 +1,6 @@
-// euptrim_ctrl: power-up offset calibration controller of the euptrim buffer.
-//
-// A successive-approximation search over the buffer's trim word, one decision per rising CLK edge:
-//   - RST_N low (asynchronous): CAL = 1, DONE = 0, TRIM = 7'b0_100000: the 6-bit M-2M code c = TRIM[5:0]
-//     with bit 5 on trial (c = 32) and the half-step bit h = TRIM[6] clear.
-//   - RST_N's release passes a two-flop synchroniser (rising edges 1 and 2).
-//   - Rising edges 3..9 each decide the bit on trial, in the order b5 b4 b3 b2 b1 b0 h, by one rule:
-//     keep it if the comparator says OUT > VMID (cmp = 1: the trim is still short of the offset),
-//     else clear it; then put the next bit on trial. The residual Vos - Vtrim ends in [0, s/2).
-//   - Edge 9 decides h, raises DONE and drops CAL. After that only RST_N changes TRIM.
-//   - CMPCLK = CAL & ~CLK strobes the StrongARM in the CLK-low half; its SR latch holds cmp through
-//     the next rising edge, where it is read.
+//=================================================================================================
+// euptrim_ctrl.sv  successive-approximation trim controller
+//=================================================================================================
 `timescale 1ns / 1ps
 module euptrim_ctrl (
     input  logic       clk,
@@ -20,23 +11,35 @@ module euptrim_ctrl (
     output logic       cmpclk,
     output logic       done
 );
-  logic [1:0] sync;   // reset-release synchroniser; sync[1] = 1 once two edges have passed
-  logic [6:0] trial;  // one-hot: the trim bit on trial (bit 6 is the half step)
+  localparam logic [6:0] TRIM_START = 7'b010_0000;    // c = 32, h = 0, bit 5 on trial
 
+  logic [1:0] sync;
+  logic [6:0] trial;                                   // one-hot, bit 6 is the half step
+
+  //---- trial order b5 to b0, then h
+  function automatic logic [6:0] next_trial(input logic [6:0] current);
+    if (current[6])      next_trial = 7'b000_0000;
+    else if (current[0]) next_trial = 7'b100_0000;
+    else                 next_trial = {1'b0, current[5:1]};
+  endfunction
+
+  //---- reset release synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) sync <= 2'b00;
     else        sync <= {sync[0], 1'b1};
   end
 
+  //---- search
+  // The bit on trial is kept while the comparator reads OUT > VMID (cmp = 1), so the residual
+  // offset ends in [0, s/2). The decision on h raises DONE, and only RST_N moves TRIM after it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim  <= 7'b010_0000;
-      trial <= 7'b010_0000;
+      trim  <= TRIM_START;
+      trial <= TRIM_START;
       cal   <= 1'b1;
       done  <= 1'b0;
     end else if (sync[1] && !done) begin
-      // decide the bit on trial: keep it when OUT > VMID
-      trim <= (cmp ? trim : (trim & ~trial)) | next_trial(trial);
+      trim  <= (cmp ? trim : (trim & ~trial)) | next_trial(trial);
       trial <= next_trial(trial);
       if (trial[6]) begin
         done <= 1'b1;
@@ -45,12 +48,7 @@ module euptrim_ctrl (
     end
   end
 
-  // b5 -> b4 -> ... -> b0 -> h -> none
-  function automatic logic [6:0] next_trial(input logic [6:0] t);
-    if (t[6])      next_trial = 7'b000_0000;
-    else if (t[0]) next_trial = 7'b100_0000;
-    else           next_trial = {1'b0, t[5:1]};
-  endfunction
-
+  //---- comparator strobe
+  // The StrongARM decides in the CLK-low half, and its SR latch holds cmp until the rising edge.
   assign cmpclk = cal & ~clk;
 endmodule

@@ -1,16 +1,19 @@
-// Reset test of euptrim_ctrl in Icarus: from power-up (every register unknown) one RST_N pulse must
-// leave every output known, and they must stay known through calibration and after DONE, with the
-// comparator input from a fixed-seed random sequence and CLK running. Counts the samples at which
-// any output bit is X or Z; prints 'unknown_outputs = N'.
+//=================================================================================================
+// tb_reset.sv  reset test of euptrim_ctrl from unknown state
+//=================================================================================================
 `timescale 1ns / 1ps
 module tb_reset;
-  logic clk = 1'b0, rst_n = 1'b1, cmp = 1'b0;
+  logic       clk   = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       cmp   = 1'b0;
   logic [6:0] trim;
-  logic cal, cmpclk, done;
-  int unknown = 0;
-  int seed = 7;
+  logic       cal, cmpclk, done;
+  int         unknown = 0;
+  int         seed    = 7;
+
   euptrim_ctrl dut (.clk, .rst_n, .cmp, .trim, .cal, .cmpclk, .done);
 
+  //---- unknown output count
   task automatic sample(input string when);
     if ((^{trim, cal, cmpclk, done}) === 1'bx) begin
       unknown++;
@@ -20,15 +23,27 @@ module tb_reset;
   endtask
 
   initial begin
-    #100 rst_n = 1'b0;            // RST_N falls: asynchronous reset, no clock yet
+    //---- reset with no clock, then three periods in reset
+    // Every register starts unknown, and RST_N must clear them asynchronously.
+    #100 rst_n = 1'b0;
     #100 sample("in reset, before any clock");
-    repeat (3) begin #25000 clk = 1'b1; #1 sample("in reset, CLK high"); #24999 clk = 1'b0; #1 sample("in reset, CLK low"); end
+    repeat (3) begin
+      #25000 clk = 1'b1;
+      #1     sample("in reset, CLK high");
+      #24999 clk = 1'b0;
+      #1     sample("in reset, CLK low");
+    end
+
+    //---- calibration and after DONE, fixed-seed comparator
     rst_n = 1'b1;
     repeat (30) begin
       cmp = $random(seed);
-      #25000 clk = 1'b1; #1 sample("CLK high");
-      #24999 clk = 1'b0; #1 sample("CLK low");
+      #25000 clk = 1'b1;
+      #1     sample("CLK high");
+      #24999 clk = 1'b0;
+      #1     sample("CLK low");
     end
+
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end
