@@ -11,13 +11,14 @@ xmb2 vbp ibias vss vss sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32
 * W/L 20/2 at 10 uA, Vov about 0.2 V: the op-amp's tail keeps headroom at vdd 3.0 V
 xmb3 vbp vbp vdd vdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 *---- vbpc
-* 5 uA from a long PMOS diode: Vsg about 0.35 V above the cascodes'
-xmb4 vbpc ibias vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmb5 vbpc vbpc  vdd vdd sg13_hv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+* 3 uA from a long PMOS diode: Vsg about 0.35 V above the cascodes'. 3 uA, not 5, for the 30 uA
+* budget: mirror error put 31-32 uA on 10 + 5 + 5 + 10, and 27.0-27.7 uA on 10 + 3 + 3 + 10.
+xmb4 vbpc ibias vss vss sg13_hv_nmos w=4.8u l=4u as=1.63p ad=1.63p ps=10.28u pd=10.28u
+xmb5 vbpc vbpc  vdd vdd sg13_hv_pmos w=3u   l=5u as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 *---- vbnc
-* 5 uA into a long NMOS diode: Vgs about 0.5 V above the cascodes', for tl and tr at 0.5 V
-xmb6 vbnc vbp  vdd vdd sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
-xmb7 vbnc vbnc vss vss sg13_hv_nmos w=2u  l=10u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* 3 uA into a long NMOS diode: Vgs about 0.5 V above the cascodes', for tl and tr at 0.5 V
+xmb6 vbnc vbp  vdd vdd sg13_hv_pmos w=6u l=2u    as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmb7 vbnc vbnc vss vss sg13_hv_nmos w=2u l=16.7u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 *---- itref
 * one unit, 10 uA; at vdd 3.0 V and 2.2 V on the replica's tail, Vsd 0.8 V against Vdsat 0.2 V
 xmb8 itref vbp vdd vdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u

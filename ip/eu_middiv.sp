@@ -2,12 +2,13 @@
 * eu_middiv.sp  VREF divider for VMID, VTRIM and VSW
 *==================================================================================================
 * 120 equal rppd units (2u/14u, about 1.9 kOhm with heads), each its own instance, so the ratios hold
-* whatever the head resistance and the corner: vref-vsw 30, vsw-vmid 30, vmid-vtrim 1, vtrim-vss 59.
+* whatever the head resistance and the corner: vref-vsw 29, vsw-vmid 31, vmid-vtrim 1, vtrim-vss 59.
 * About 230 kOhm in all, 10 uA from 2.4 V. vtrim sits VREF/120 (20 mV) below vmid and sets the trim
-* step. vsw is 0.75 VREF (1.8 V), where eu_opamp's current switch keeps the N pair under 1% of the
-* tail at VMID (ff, 105 C) and still saturates the P tail at the hand-over's end (ss, 3.0 V, -40 C).
+* step. vsw is 91/120 VREF (1.82 V): at 0.75 VREF the N pair carried 1.009% of the tail at VMID (ss,
+* 3.0 V, 105 C, wcs), 0.70% at 1.82 V, and the P tail still saturates at the hand-over's end (ss, 3.0 V,
+* -40 C).
 .subckt eu_middiv vref vmid vtrim vsw vss
-*---- vref to vsw, 30 units
+*---- vref to vsw, 29 units
 xr001 vref a1  vss rppd w=2u l=14u
 xr002 a1   a2  vss rppd w=2u l=14u
 xr003 a2   a3  vss rppd w=2u l=14u
@@ -36,10 +37,10 @@ xr025 a24  a25 vss rppd w=2u l=14u
 xr026 a25  a26 vss rppd w=2u l=14u
 xr027 a26  a27 vss rppd w=2u l=14u
 xr028 a27  a28 vss rppd w=2u l=14u
-xr029 a28  a29 vss rppd w=2u l=14u
-xr030 a29  vsw vss rppd w=2u l=14u
-*---- vsw to vmid, 30 units
-xr031 vsw b1   vss rppd w=2u l=14u
+xr029 a28  vsw vss rppd w=2u l=14u
+*---- vsw to vmid, 31 units
+xr030 vsw  b0  vss rppd w=2u l=14u
+xr031 b0  b1   vss rppd w=2u l=14u
 xr032 b1  b2   vss rppd w=2u l=14u
 xr033 b2  b3   vss rppd w=2u l=14u
 xr034 b3  b4   vss rppd w=2u l=14u

@@ -19,8 +19,8 @@ xmpb4 tl inn ptail ptail sg13_hv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20
 *---- P tail and current switch
 * tail W/L 80/2 (4 bias units, 40 uA): Vdsat about 0.2 V, so the pair works up to vsw + 0.15 V at 3.0 V.
 * Switch W/L 160/2, four times the pair's: its low Vov clamps the tail node, so the hand-over is short
-* (1% to 99% over 0.7 V). With vsw at 1.8 V the N pair carries under 1% of the tail at vcm 1.2 V (ff,
-* 105 C: 0.75%), and the hand-over ends (99.5% at 2.0 V) with the tail saturated (ss, 3.0 V, -40 C).
+* (1% to 99% over 0.7 V). With vsw at 1.82 V the N pair carries under 1% of the tail at vcm 1.2 V (ss
+* and ff, 105 C: 0.70%), and the hand-over ends with the tail saturated (ss, 3.0 V, -40 C).
 xmpt ptail vbp vdd   vdd   sg13_hv_pmos w=80u  l=2u as=27.2p ad=27.2p ps=160.7u pd=160.7u
 xmsw nsw   vsw ptail ptail sg13_hv_pmos w=160u l=2u as=54.4p ad=54.4p ps=320.7u pd=320.7u
 

@@ -2,7 +2,7 @@ opamp_cm: eu_opamp's follower loop across the input common mode: phase margin, i
 *==================================================================================================
 * opamp_cm.sp  op-amp follower across the common mode
 *==================================================================================================
-* vcm points: 0.05, 1.2, vsw-0.15, vsw, vsw+0.15, 2.25 V with vsw = 1.8 V (cm1..cm6 in that order).
+* vcm points: 0.05, 1.2, vsw-0.15, vsw, vsw+0.15, 2.25 V with vsw = 1.82 V (cm1..cm6 in that order).
 * DC path out -> inn through 1 GH, inn AC-grounded by 1 F: out/inp is the follower's loop gain.
 vdd vdd 0 {vdd}
 vbs vbs 0 {vdd}
@@ -13,7 +13,7 @@ xb ibias vbp vbpc vbnc itref vdd 0 eu_bias
 vit itref 0 2.2
 vin vin 0 dc 1.2 ac 1
 rin vin inp 100
-vsws vsws 0 1.8
+vsws vsws 0 1.82
 rsw vsws vsw 10k
 xa inp inn out tl tr dump vsw vdd 0 ibias vbp vbpc vbnc eu_opamp
 lfb out inn 1g
@@ -25,7 +25,7 @@ rl out 0 10k
 set pmmin = 1000
 let k = 0
 * k counts the vcm points; shell variables carry figures across the op and ac plots
-foreach vc 0.05 1.2 1.65 1.8 1.95 2.25
+foreach vc 0.05 1.2 1.67 1.82 1.97 2.25
   let k = k + 1
   alter vin dc = $vc
   op

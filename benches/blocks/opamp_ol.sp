@@ -17,7 +17,7 @@ xb ibias vbp vbpc vbnc itref vddb 0 eu_bias
 vit itref 0 2.2
 vin vin 0 dc 1.2 ac 1
 rin vin inp 100
-vsws vsws 0 1.8
+vsws vsws 0 1.82
 rsw vsws vsw 10k
 xa inp inn out tl tr dump vsw vdd 0 ibias vbp vbpc vbnc eu_opamp
 lfb out inn 1g

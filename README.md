@@ -31,7 +31,7 @@ The layout picture is written by `make layout-png`.
   CMP <-------- eu_lsdown <-- eu_comp (StrongARM) <+-------+  VMID [S4] / OUT [S3] -> INN
   DONE, TRIM[6:0]              ^ OUT, VMID                                         |
                                                      +--------- eu_opamp ----------+--> OUT
-  VREF --> eu_middiv --> VMID (VREF/2), VTRIM (VMID - VREF/120), VSW (3/4 VREF)    10 pF || 10 kOhm
+  VREF --> eu_middiv --> VMID (VREF/2), VTRIM (VMID - VREF/120), VSW (91/120 VREF) 10 pF || 10 kOhm
   IBIAS 10 uA --> eu_bias --> op-amp biases, replica tail
   eu_trimref: replica of the P input pair at VMID against VTRIM --> reference of eu_m2m, eu_halfstep
   eu_core (the block to be drawn) = eu_opamp + eu_m2m + eu_halfstep + eu_trimref

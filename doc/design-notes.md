@@ -158,3 +158,53 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   (`signoff sim ... ring`). The loop bench's phase margin on the schematic fell by about 1.6
   degrees (62.1 at fast, 64.0 at tt, 64.6 at slow).
 - Status: fixed; dacmain at fast with the extracted core gives code_err_lsb 0.035 in 2 minutes.
+
+## 12. eu_bias drew more than its 30 uA budget at every corner
+- Seen: bias_idd in `make crossings` (opamp_ol, schematic): 31.2 to 32.0 uA at all five crossings
+  against the 30 uA budget of eu_bias.
+- Cause: the four branches from VDD were 10 (vbp) + 5 (vbpc) + 5 (vbnc) + 10 uA (itref), exactly
+  the budget, and the mirrors' channel-length modulation adds 4-7% whatever the corner.
+- Fix: the vbpc and vbnc branches at 3 uA, their diodes at the same current density (xmb5 3u/5u,
+  xmb7 2u/16.7u) so that the cascode gates sit where they did. `signoff sim
+  benches/crossings/crossings.toml opamp_ol --corner C` on a scratch copy (schematic, each of the
+  five crossings): bias_idd 27.0 to 27.7 uA; opamp UGF within 1% of before (4.36 against 4.38 MHz at
+  ff_cold_high).
+
+## 13. The N pair carried 1.009% of the tail at VMID, slow and hot
+- Seen: opamp_n_share at the crossing ss_hot (ss, 3.0 V, 105 C, wcs) in `make crossings`: 1.009%
+  against under 1%.
+- Cause: VSW at 0.75 VREF (1.8 V) left 0.6 V between VMID and the switch's gate, just too little for
+  the switch's subthreshold current at 105 C with slow devices.
+- Fix: the VSW tap one unit of eu_middiv higher, 91/120 VREF (1.82 V). `signoff sim
+  benches/crossings/crossings.toml opamp_cm` on a scratch copy with the block benches' VSW source at
+  1.82 V (schematic): n_share 0.703% at ss_hot, 0.70% at ff_hot_low, and at ss_passives_low (3.0 V,
+  -40 C, where the tail is nearest to leaving saturation at the hand-over's end) gm at 2.25 V 117 uS
+  against 116 uS at VMID and A0 112 dB.
+
+## 14. The buffer's UGF at slow and 105 C stays below 3 MHz
+- Seen: ugf_slow_hot 2.36 MHz (loop, slow at 105 C, extracted eu_core, CI of 0b2d529) against the
+  op-amp's 3 MHz budget; opamp_ugf 2.78 MHz at ff_passives_high (doc/crossings.md). The phase
+  margin, settling, PSRR and the calibration's integration gain are met there.
+- Cause: UGF = gm_p / (2 pi Cc). The P pair's gm falls by about 27% from fast to slow at 105 C
+  (IBIAS is a fixed external current, so nothing in the macro makes gm constant), while the phase
+  margin at fast is set by the output pole (xmpo's gm into 10 pF) and the mirror pole, so Cc cannot
+  come down.
+- Attempt 1: Miller capacitors 36 x 36 um (from 40 x 40). Loop bench on a scratch copy, schematic:
+  UGF 2.84 MHz at slow and 105 C, phase margin 56.1 degrees at fast (62.1 before), one degree above
+  the specification's 55 on the schematic, below the 60-degree design target.
+- Attempt 2: 33 x 33 um. UGF 3.29 MHz at slow and 105 C, phase margin 50.5 degrees at fast (missed).
+- Attempt 3: 33 x 33 um with the class-AB bias stacks at 16 uA (xmsn 32u, xmsp 25.6u) to raise the
+  output pole: UGF 3.18 MHz at slow and 105 C, phase margin 51.7 degrees at fast (missed).
+- Status: open, best figure 2.36 MHz with the drawn 40 x 40 um capacitors (2.84 MHz with 36 x 36
+  um at a phase margin too near the limit for extraction). Meeting both needs a gm that tracks
+  temperature (a constant-gm bias in place of the mirrored IBIAS) or a much faster output stage; it
+  stays in signoff/pending.
+
+## 15. CMPCLK failed hold in the controller's flow
+- Seen: the flow's timing at fast (flow/run.sh, first cut): CMPCLK (CAL and not CLK) timed as a data
+  output failed hold by 0.10 ns against the mean clock arrival at the registers.
+- Cause: CMPCLK is a gated copy of CLK, so its edge moves with the clock tree; an output budget
+  measured from the registers' clock has no meaning for it.
+- Fix: CMPCLK is declared a clock forwarded on its own port, with no output budget
+  (flow/constraint.sdc says why); OpenSTA lists the port as unconstrained. The flow then ends with
+  0.70 ns (slow) and 0.23 ns (fast) of hold slack, `signoff sim signoff/euptrim.toml flow`.
