@@ -35,14 +35,12 @@ hardest case.
 
 ## 2. Run
 
-The command was `make crossings`, which runs `signoff run benches/crossings/crossings.toml -j 2 --out build/crossings`, on the sources of commit 39bd479 with local changes to benches/crossings/, ip/eu_ladder.sp.
+The command was `make crossings`, which runs `signoff run benches/crossings/crossings.toml -j 2 --out build/crossings`, on the sources of commit 884e91d with local changes to benches/curves/, benches/model/.
 Its verdict line and the rows that it failed:
 
 ```
 SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
-fail opamp_ugf: 2660004 Hz (at least 3000000) at ss_hot; 5 values from 2.66e+06 to 4.4172e+06, 2 outside
-fail opamp_n_share: 1.00879 % (at most 1) at ss_hot; 5 values from 0.0019238 to 1.0088, 1 outside
-fail bias_idd: 31.9819 uA (at most 30) at ff_cold_high; 5 values from 31.168 to 31.982, 5 outside
+fail opamp_ugf: 2589762 Hz (at least 3000000) at ss_hot; 5 values from 2.5898e+06 to 4.3557e+06, 2 outside
 ```
 
 ## 3. Figures
@@ -51,51 +49,51 @@ Each figure is given with its crossing, bench, limit and value in the next table
 
 | row | crossing | bench | figure | limit | value | unit | source | result |
 |---|---|---|---|---|---|---|---|---|
-| offset_cal | ss_hot | trimdc | offset_cal_mv | at most 1.5 | 0.1435 | mV | schematic | met |
-| offset_cal | ff_cold_high | trimdc | offset_cal_mv | at most 1.5 | 0.1464 | mV | schematic | met |
-| offset_cal | ff_hot_low | trimdc | offset_cal_mv | at most 1.5 | 0.105 | mV | schematic | met |
-| offset_cal | ss_passives_low | trimdc | offset_cal_mv | at most 1.5 | 0.1495 | mV | schematic | met |
-| offset_cal | ff_passives_high | trimdc | offset_cal_mv | at most 1.5 | 0.11 | mV | schematic | met |
-| offset_raw | ss_hot | trimdc | offset_raw_mv | no limit | 0.08823 | mV | schematic | printed |
-| offset_raw | ff_cold_high | trimdc | offset_raw_mv | no limit | 0.07982 | mV | schematic | printed |
-| offset_raw | ff_hot_low | trimdc | offset_raw_mv | no limit | 0.1285 | mV | schematic | printed |
-| offset_raw | ss_passives_low | trimdc | offset_raw_mv | no limit | 0.0776 | mV | schematic | printed |
-| offset_raw | ff_passives_high | trimdc | offset_raw_mv | no limit | 0.1231 | mV | schematic | printed |
-| opamp_a0 | ss_hot | opamp_ol | a0_db | at least 80 | 91.19 | dB | schematic | met |
-| opamp_a0 | ff_cold_high | opamp_ol | a0_db | at least 80 | 100.4 | dB | schematic | met |
-| opamp_a0 | ff_hot_low | opamp_ol | a0_db | at least 80 | 87.01 | dB | schematic | met |
-| opamp_a0 | ss_passives_low | opamp_ol | a0_db | at least 80 | 101.5 | dB | schematic | met |
-| opamp_a0 | ff_passives_high | opamp_ol | a0_db | at least 80 | 87.09 | dB | schematic | met |
-| opamp_ugf | ss_hot | opamp_ol | ugf_hz | at least 3e+06 | 2.66e+06 | Hz | schematic | **missed** |
-| opamp_ugf | ff_cold_high | opamp_ol | ugf_hz | at least 3e+06 | 4.417e+06 | Hz | schematic | met |
-| opamp_ugf | ff_hot_low | opamp_ol | ugf_hz | at least 3e+06 | 3.336e+06 | Hz | schematic | met |
-| opamp_ugf | ss_passives_low | opamp_ol | ugf_hz | at least 3e+06 | 4.168e+06 | Hz | schematic | met |
-| opamp_ugf | ff_passives_high | opamp_ol | ugf_hz | at least 3e+06 | 2.784e+06 | Hz | schematic | **missed** |
-| opamp_pm_vmid | ss_hot | opamp_ol | pm_deg | at least 55 | 84.72 | deg | schematic | met |
-| opamp_pm_vmid | ff_cold_high | opamp_ol | pm_deg | at least 55 | 82.69 | deg | schematic | met |
-| opamp_pm_vmid | ff_hot_low | opamp_ol | pm_deg | at least 55 | 82.47 | deg | schematic | met |
-| opamp_pm_vmid | ss_passives_low | opamp_ol | pm_deg | at least 55 | 83.24 | deg | schematic | met |
-| opamp_pm_vmid | ff_passives_high | opamp_ol | pm_deg | at least 55 | 84.22 | deg | schematic | met |
-| opamp_pm_cm | ss_hot | opamp_cm | pm_min_deg | at least 55 | 77.8 | deg | schematic | met |
-| opamp_pm_cm | ff_cold_high | opamp_cm | pm_min_deg | at least 55 | 73.83 | deg | schematic | met |
-| opamp_pm_cm | ff_hot_low | opamp_cm | pm_min_deg | at least 55 | 74.63 | deg | schematic | met |
-| opamp_pm_cm | ss_passives_low | opamp_cm | pm_min_deg | at least 55 | 74.96 | deg | schematic | met |
-| opamp_pm_cm | ff_passives_high | opamp_cm | pm_min_deg | at least 55 | 76.91 | deg | schematic | met |
-| opamp_n_share | ss_hot | opamp_cm | n_share_at_vmid | at most 1 | 1.009 | % | schematic | **missed** |
-| opamp_n_share | ff_cold_high | opamp_cm | n_share_at_vmid | at most 1 | 0.001924 | % | schematic | met |
-| opamp_n_share | ff_hot_low | opamp_cm | n_share_at_vmid | at most 1 | 0.7018 | % | schematic | met |
-| opamp_n_share | ss_passives_low | opamp_cm | n_share_at_vmid | at most 1 | 0.003183 | % | schematic | met |
-| opamp_n_share | ff_passives_high | opamp_cm | n_share_at_vmid | at most 1 | 0.7442 | % | schematic | met |
-| opamp_idd | ss_hot | opamp_ol | idd_ua | no limit | 171.1 | uA | schematic | printed |
+| offset_cal | ss_hot | trimdc | offset_cal_mv | at most 1.5 | 0.1458 | mV | schematic | met |
+| offset_cal | ff_cold_high | trimdc | offset_cal_mv | at most 1.5 | 0.1478 | mV | schematic | met |
+| offset_cal | ff_hot_low | trimdc | offset_cal_mv | at most 1.5 | 0.1056 | mV | schematic | met |
+| offset_cal | ss_passives_low | trimdc | offset_cal_mv | at most 1.5 | 0.1512 | mV | schematic | met |
+| offset_cal | ff_passives_high | trimdc | offset_cal_mv | at most 1.5 | 0.1107 | mV | schematic | met |
+| offset_raw | ss_hot | trimdc | offset_raw_mv | no limit | 0.08839 | mV | schematic | printed |
+| offset_raw | ff_cold_high | trimdc | offset_raw_mv | no limit | 0.07843 | mV | schematic | printed |
+| offset_raw | ff_hot_low | trimdc | offset_raw_mv | no limit | 0.1299 | mV | schematic | printed |
+| offset_raw | ss_passives_low | trimdc | offset_raw_mv | no limit | 0.076 | mV | schematic | printed |
+| offset_raw | ff_passives_high | trimdc | offset_raw_mv | no limit | 0.1245 | mV | schematic | printed |
+| opamp_a0 | ss_hot | opamp_ol | a0_db | at least 80 | 91.1 | dB | schematic | met |
+| opamp_a0 | ff_cold_high | opamp_ol | a0_db | at least 80 | 100.6 | dB | schematic | met |
+| opamp_a0 | ff_hot_low | opamp_ol | a0_db | at least 80 | 86.85 | dB | schematic | met |
+| opamp_a0 | ss_passives_low | opamp_ol | a0_db | at least 80 | 101.8 | dB | schematic | met |
+| opamp_a0 | ff_passives_high | opamp_ol | a0_db | at least 80 | 86.93 | dB | schematic | met |
+| opamp_ugf | ss_hot | opamp_ol | ugf_hz | at least 3e+06 | 2.59e+06 | Hz | schematic | **missed** |
+| opamp_ugf | ff_cold_high | opamp_ol | ugf_hz | at least 3e+06 | 4.356e+06 | Hz | schematic | met |
+| opamp_ugf | ff_hot_low | opamp_ol | ugf_hz | at least 3e+06 | 3.253e+06 | Hz | schematic | met |
+| opamp_ugf | ss_passives_low | opamp_ol | ugf_hz | at least 3e+06 | 4.111e+06 | Hz | schematic | met |
+| opamp_ugf | ff_passives_high | opamp_ol | ugf_hz | at least 3e+06 | 2.716e+06 | Hz | schematic | **missed** |
+| opamp_pm_vmid | ss_hot | opamp_ol | pm_deg | at least 55 | 83.55 | deg | schematic | met |
+| opamp_pm_vmid | ff_cold_high | opamp_ol | pm_deg | at least 55 | 81.19 | deg | schematic | met |
+| opamp_pm_vmid | ff_hot_low | opamp_ol | pm_deg | at least 55 | 81.24 | deg | schematic | met |
+| opamp_pm_vmid | ss_passives_low | opamp_ol | pm_deg | at least 55 | 81.65 | deg | schematic | met |
+| opamp_pm_vmid | ff_passives_high | opamp_ol | pm_deg | at least 55 | 83.14 | deg | schematic | met |
+| opamp_pm_cm | ss_hot | opamp_cm | pm_min_deg | at least 55 | 76.77 | deg | schematic | met |
+| opamp_pm_cm | ff_cold_high | opamp_cm | pm_min_deg | at least 55 | 72.82 | deg | schematic | met |
+| opamp_pm_cm | ff_hot_low | opamp_cm | pm_min_deg | at least 55 | 73.7 | deg | schematic | met |
+| opamp_pm_cm | ss_passives_low | opamp_cm | pm_min_deg | at least 55 | 73.85 | deg | schematic | met |
+| opamp_pm_cm | ff_passives_high | opamp_cm | pm_min_deg | at least 55 | 76.08 | deg | schematic | met |
+| opamp_n_share | ss_hot | opamp_cm | n_share_at_vmid | at most 1 | 0.703 | % | schematic | met |
+| opamp_n_share | ff_cold_high | opamp_cm | n_share_at_vmid | at most 1 | 0.0009917 | % | schematic | met |
+| opamp_n_share | ff_hot_low | opamp_cm | n_share_at_vmid | at most 1 | 0.4823 | % | schematic | met |
+| opamp_n_share | ss_passives_low | opamp_cm | n_share_at_vmid | at most 1 | 0.001659 | % | schematic | met |
+| opamp_n_share | ff_passives_high | opamp_cm | n_share_at_vmid | at most 1 | 0.512 | % | schematic | met |
+| opamp_idd | ss_hot | opamp_ol | idd_ua | no limit | 171 | uA | schematic | printed |
 | opamp_idd | ff_cold_high | opamp_ol | idd_ua | no limit | 168.1 | uA | schematic | printed |
 | opamp_idd | ff_hot_low | opamp_ol | idd_ua | no limit | 173 | uA | schematic | printed |
 | opamp_idd | ss_passives_low | opamp_ol | idd_ua | no limit | 161.9 | uA | schematic | printed |
 | opamp_idd | ff_passives_high | opamp_ol | idd_ua | no limit | 177.1 | uA | schematic | printed |
-| bias_idd | ss_hot | opamp_ol | ibias_blk_ua | at most 30 | 31.17 | uA | schematic | **missed** |
-| bias_idd | ff_cold_high | opamp_ol | ibias_blk_ua | at most 30 | 31.98 | uA | schematic | **missed** |
-| bias_idd | ff_hot_low | opamp_ol | ibias_blk_ua | at most 30 | 31.35 | uA | schematic | **missed** |
-| bias_idd | ss_passives_low | opamp_ol | ibias_blk_ua | at most 30 | 31.21 | uA | schematic | **missed** |
-| bias_idd | ff_passives_high | opamp_ol | ibias_blk_ua | at most 30 | 31.85 | uA | schematic | **missed** |
+| bias_idd | ss_hot | opamp_ol | ibias_blk_ua | at most 30 | 27 | uA | schematic | met |
+| bias_idd | ff_cold_high | opamp_ol | ibias_blk_ua | at most 30 | 27.72 | uA | schematic | met |
+| bias_idd | ff_hot_low | opamp_ol | ibias_blk_ua | at most 30 | 27.16 | uA | schematic | met |
+| bias_idd | ss_passives_low | opamp_ol | ibias_blk_ua | at most 30 | 27.04 | uA | schematic | met |
+| bias_idd | ff_passives_high | opamp_ol | ibias_blk_ua | at most 30 | 27.6 | uA | schematic | met |
 | trim_span_neg | ss_hot | trimnet_dc | span_neg_mv | at least 12 | 14.82 | mV | schematic | met |
 | trim_span_neg | ff_cold_high | trimnet_dc | span_neg_mv | at least 12 | 14.87 | mV | schematic | met |
 | trim_span_neg | ff_hot_low | trimnet_dc | span_neg_mv | at least 12 | 14.82 | mV | schematic | met |
@@ -298,4 +296,4 @@ Each figure is given with its crossing, bench, limit and value in the next table
 | lsdown_rise | fs_low_cold | lsdown_delay | tpd_rise_ns | at most 50 | 2.111 | ns | schematic | met |
 | lsdown_rise | fs_low_hot | lsdown_delay | tpd_rise_ns | at most 50 | 1.997 | ns | schematic | met |
 
-Rows missed: opamp_ugf at ss_hot (2.66e+06 Hz); opamp_ugf at ff_passives_high (2.784e+06 Hz); opamp_n_share at ss_hot (1.009 %); bias_idd at ss_hot (31.17 uA); bias_idd at ff_cold_high (31.98 uA); bias_idd at ff_hot_low (31.35 uA); bias_idd at ss_passives_low (31.21 uA); bias_idd at ff_passives_high (31.85 uA).
+Rows missed: opamp_ugf at ss_hot (2.59e+06 Hz); opamp_ugf at ff_passives_high (2.716e+06 Hz).
