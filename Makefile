@@ -32,6 +32,12 @@ logic-bench: build/logic/tb_euptrim_ctrl.vvp
 reset-test: build/logic/tb_reset.vvp
 	vvp -n $<
 
+# the controller through the kit's stock ORFS flow (about a minute), routed in build/flow/orfs;
+# prints its slack at slow and fast and its router and antenna violations
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 # the project's own measurement code
 test:
 	$(PYTHON) -m pytest -q tests
@@ -66,6 +72,24 @@ crossings:
 ripple-phase: rtl layout
 	$(PYTHON) scripts/ripple_phase.py slow fast
 
+# the datasheet's curves (doc/curve_*.png) and its characteristics table, from tt runs; not in CI
+.PHONY: curves
+curves: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/curves.py
+
+# the Verilog-A model (OpenVAF), loaded by the model bench; the model's 256-code INL and DNL at
+# each corner and its 200 draws, recorded in doc/model-linearity.md and doc/model-draws.md
+.PHONY: model model-linearity model-draws
+model: build/model/euptrim.osdi
+build/model/euptrim.osdi: model/euptrim.va
+	mkdir -p build/model
+	openvaf $< -o $@
+model-linearity: layout model
+	$(PYTHON) scripts/model_linearity.py $(CORES)
+model-draws: layout model
+	$(PYTHON) scripts/model_draws.py $(CORNER) $(CORES)
+
 # eu_core's layout, drawn by one script from the kit's PCells (KLayout's Python module)
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
@@ -74,7 +98,7 @@ layout-png:
 	$(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds --png doc/eu_core_layout.png
 
 # both configurations run, and either's failure fails the target
-signoff: rtl layout
+signoff: rtl layout model
 	status=0; \
 	signoff run signoff/eu_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \

@@ -48,7 +48,8 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - The current switch's hand-over reached VMID, and no bench measured the phase margin through
        it.
      - high
-     - VSW at 0.75 VREF (1.8 V); the loop bench adds three codes across the hand-over.
+     - VSW at 0.75 VREF (1.8 V), later 91/120 VREF (1.82 V, design note 13); the loop bench adds
+       three codes across the hand-over.
      - Row pm (loop bench at six codes), sign-off; row core_pm (coreloop, eu_core alone, extracted),
        sign-off of eu_core.
    * - R5
@@ -70,7 +71,11 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - high
      - Weights fitted from single-bit runs, the model's own 256-code INL as a row, model_agree on
        five draws.
-     - Not built yet: the model is listed in signoff/pending.
+     - Model bench (model/euptrim.va, scripts/model_bench.py), sign-off: row model_agree at tt,
+       slow, fast (0.041, 0.033, 0.129 LSB), row model_agree_draws on five draws at tt at most
+       0.15 LSB (0.060 at most, where an ideal DAC gives 0.188), rows model_inl and model_dnl;
+       fault ladder_leg_one_unit fails model_inl (28.97 LSB in a patched copy, while model_agree
+       stays met). ``make model-linearity`` (doc/model-linearity.md), extracted core.
    * - S2
      - Once eu_core is extracted, a patch of ip/eu_m2m.sp alone no longer changes what is
        simulated, so fault 1 stops being caught.
@@ -90,7 +95,10 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
        (biased) or resamples CI's few draws (its sigma known within 0.6-2.9 times).
      - medium
      - Each source has its own sigma, fitted to at least 30 transistor draws of the block benches.
-     - Not built yet: comes with the model (signoff/pending).
+     - ``make model-draws CORNER=tt`` (doc/model-draws.md): each source's sigma fitted to 32
+       transistor draws of the model bench at tt (extracted core) with its 95% interval beside the
+       tails it sets, then 200 fixed-seed model draws; offset 0.522 LSB before and 0.045 LSB after
+       calibration at most. Measurement code tested by pytest (tests/test_calib.py).
    * - S5
      - eu_m2m's series units (4u/20.45u) and branch units (4u/20u) cannot share one poly line
        within LVS's 1%.

@@ -920,7 +920,7 @@ def png(gds, path):
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(path) or '.', exist_ok=True)
-    view.save_image_with_options(path, 800, 1500, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(path, 440, 840, 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == '__main__':

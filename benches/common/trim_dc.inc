@@ -1,5 +1,5 @@
 *==================================================================================================
-* trim_dc.inc  trim pins on DC sources, c = 32, h = 0
+* trim_dc.inc  trim pins on DC sources (c 32, h 0)
 *==================================================================================================
 vt6 t6_s 0 0
 vt5 t5_s 0 {dvdd}

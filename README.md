@@ -13,7 +13,11 @@ Every analog block is a hand-written transistor schematic, and the controller is
 SystemVerilog run inside ngspice through d_cosim. The buffer core eu_core (the op-amp with both
 trim networks and the gm replica) is drawn by one script, layout/eu_core.py, from the kit's PCells;
 it passes the kit's DRC and matches its schematic, and every bench of the whole DAC simulates its
-extracted netlist. What is not met or not built stands in [signoff/pending](signoff/pending).
+extracted netlist. A Verilog-A model (model/euptrim.va), fitted at each corner to the blocks'
+benches, carries the 256-code and 200-draw records that are too long for the transistors, and the
+controller is placed and routed by the kit's ORFS flow (flow/). The datasheet is
+[doc/datasheet.md](doc/datasheet.md). What is not met or not built stands in
+[signoff/pending](signoff/pending).
 
 ![eu_core layout, 131 x 253 um](doc/eu_core_layout.png)
 
@@ -101,9 +105,11 @@ eu_core where the bench's netlist held it. A row marked open stands in signoff/p
 
 ## Running it
 
-Tools of this machine kind, used where they are installed: ngspice 45 (with d_cosim), Icarus
-Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout PCells, KLayout's Python module
-(`klayout.db`, for the layout script and the rules script), Python 3.11 with NumPy, and
+Tools of this machine kind, used where they are installed: ngspice 45 (with d_cosim and OSDI),
+Icarus Verilog 13, OpenVAF (the Verilog-A model), OpenROAD-flow-scripts in `$FLOW_HOME` with
+OpenROAD and Yosys (the controller's flow), the IHP SG13G2 kit under `$PDK_ROOT` with its KLayout
+PCells, KLayout's Python module (`klayout.db`, for the layout script and the rules script), Python
+3.11 with NumPy (matplotlib for the datasheet's curves only), and
 **`signoff`** (which runs the kit's DRC, Magic's extraction and netgen's LVS), the
 project's sign-off command, which the project needs and does not contain. Only a last line
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed
@@ -133,6 +139,11 @@ Other targets are listed below.
 | `make crossings` | the blocks' shortest benches at the corner crossings, recorded in doc/crossings.md |
 | `make ripple-phase` | the strobe's phase against the VDD ripple, recorded in doc/ripple-phase.md |
 | `make lsup-sf` | the level shifter at its hardest case with the kit's sf corner |
+| `make model` | compiles model/euptrim.va with OpenVAF into build/model/euptrim.osdi |
+| `make model-linearity` | the model's 256-code INL and DNL at each corner, recorded in doc/model-linearity.md |
+| `make model-draws [CORNER=tt]` | 200 model draws with each source's sigma fitted to transistor draws, recorded in doc/model-draws.md |
+| `make flow` | the controller through the kit's ORFS flow; prints its slack and violations |
+| `make curves` | the datasheet's curves (doc/curve_*.png) and its characteristics table |
 | `make benches` | regenerates generated bench inputs |
 
 While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENCH --corner tt`
@@ -145,9 +156,11 @@ While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENC
 | ip/ | one block a file: eu_opamp, eu_m2m, eu_halfstep, eu_trimref, eu_core, eu_bias, eu_ladder, eu_middiv, eu_calsw, eu_comp, eu_lsup, eu_lsdown, and the top euptrim (instances only) |
 | layout/ | eu_core.py (the drawn core) and rules.py (LU.b, the wide-line spacing rules and the matched groups' centroids, measured on the GDS) |
 | rtl/ | euptrim_ctrl.sv (the controller), its d_cosim wrapper and its ngspice subcircuit |
+| model/ | euptrim.va, the Verilog-A model of the DAC, buffer and trim; benches/model/ holds its decks |
+| flow/ | the controller's ORFS configuration, constraints and run script |
 | benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop) and their shared parts in benches/common/; benches/blocks/ holds block benches, benches/crossings/ the crossings' configuration (both outside CI) |
 | euptrim_meas/ | the project's measurement code (INL/DNL, trim figures, waveform reading), run by signoff after the benches |
 | tests/ | pytest tests of the measurement code, the logic bench and reset test (tests/logic/), planted faults (tests/faults/) |
 | signoff/ | euptrim.limits.toml and eu_core.limits.toml (unchanged copies of the locked limits), euptrim.toml and eu_core.toml (the configurations), pending (open items) |
-| scripts/ | recorded runs outside CI and the README's results table |
-| doc/ | design_review.rst (the review table), design-notes.md (design failures, cause and fix), recorded runs, the layout picture |
+| scripts/ | the model bench, recorded runs outside CI, the datasheet's curves and the README's results table |
+| doc/ | datasheet.md with its curves, design_review.rst (the review table), design-notes.md (design failures, cause and fix), recorded runs, the layout picture |

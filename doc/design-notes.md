@@ -208,3 +208,14 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
 - Fix: CMPCLK is declared a clock forwarded on its own port, with no output budget
   (flow/constraint.sdc says why); OpenSTA lists the port as unconstrained. The flow then ends with
   0.70 ns (slow) and 0.23 ns (fast) of hold slack, `signoff sim signoff/euptrim.toml flow`.
+
+## 16. The model missed the transistors by 0.22 LSB at code 255
+- Seen: the model bench's first cut at tt (nominal devices): model.err_lsb about 0.22 LSB, largest at
+  code 255, where the model's output sat 2 mV from the transistors'.
+- Cause: the model loaded VREF with a conductance summed bit by bit over the legs switched to VREF.
+  An R-2R ladder's input conductance does not add that way, and with VREF's 10 Ohm source the error
+  grew with the code.
+- Fix: one conductance, fitted at mid-code, loads VREF whatever the code (model/euptrim.va).
+  `make model-linearity` (doc/model-linearity.md): model.err_lsb 0.041, 0.033 and 0.129 LSB at tt,
+  slow and fast, extracted core; the 0.129 at fast falls at code 0, where the buffer keeps a floor
+  of 0.3-1.4 mV into its load that the model leaves out.

@@ -1,0 +1,410 @@
+# euptrim
+
+8-bit R-2R voltage DAC with a self-trimming rail-to-rail buffer, IHP SG13G2 (sg13_hv, 3.3 V)
+
+## 1. Description
+
+euptrim is the general-purpose output DAC of a mixed-signal SoC. An 8-bit R-2R ladder of rppd
+resistors, each leg switched to the reference by a PMOS and to ground by an NMOS, divides a 2.4 V
+reference, and a unity-gain rail-to-rail
+buffer drives the result into 10 pF and 10 kOhm. One LSB is 9.375 mV, and the output spans 0 V to
+255/256 of VREF.
+
+The buffer trims its own input offset at every power-up. While RST_N is low and until DONE rises,
+the buffer is cut off from the ladder and both op-amp inputs sit on VMID, a mid-scale divider of the
+reference. The op-amp then runs open loop and integrates its own offset, a StrongARM comparator
+reads the output against the same VMID, and a seven-step successive-approximation controller sets a
+6-bit M-2M trim current and a half step into the op-amp's folding nodes. The trim step follows the
+input pair's gm through a replica of that pair, so it holds over process and temperature.
+Calibration takes nine cycles of a 20 kHz clock, after which the trim word is frozen until the next
+reset. The offset after calibration is at most 0.24 mV over every corner and draw of the sign-off,
+against the specification's 1.5 mV.
+
+The analog blocks are transistor-level SPICE subcircuits of the kit's sg13_hv devices, rppd
+resistors and MIM capacitors. The controller is synthesisable SystemVerilog. The buffer core eu_core
+(the op-amp, both trim networks and the gm replica) is drawn from the kit's PCells by one script. It
+passes the kit's DRC and matches its schematic, and every bench of the whole DAC simulates its
+extracted netlist.
+
+## 2. Block diagram
+
+The DAC, its calibration path and its supplies are shown below. S1 to S4 are the calibration
+switches of eu_calsw.
+
+```
+  DVDD 1.2 V                                   VDD 3.0-3.6 V (sg13_hv)
+  D[7:0] ------> 8 x eu_lsup ------> eu_ladder (rppd R-2R) --VLAD--[S1]--+
+                                         ^ VREF                          |  INP
+  CLK, RST_N --> euptrim_ctrl -T[6:0]--> 7 x eu_lsup --> eu_m2m, eu_halfstep (trim currents)
+                 (SAR, SV)    -CAL---->  eu_lsup -----> eu_calsw S1..S4 <--valid--+
+                              -CMPCLK->  eu_lsup --+       |  VMID [S2] -> INP    |
+  CMP <-------- eu_lsdown <-- eu_comp (StrongARM) <+-------+  VMID [S4] / OUT [S3] -> INN
+  DONE, TRIM[6:0]              ^ OUT, VMID                                         |
+                                                     +--------- eu_opamp ----------+--> OUT
+  VREF --> eu_middiv --> VMID (VREF/2), VTRIM (VMID - VREF/120), VSW (91/120 VREF) 10 pF || 10 kOhm
+  IBIAS 10 uA --> eu_bias --> op-amp biases, replica tail
+  eu_trimref: replica of the P input pair at VMID against VTRIM --> reference of eu_m2m, eu_halfstep
+  eu_core (the drawn block) = eu_opamp + eu_m2m + eu_halfstep + eu_trimref
+```
+
+The op-amp has complementary input pairs with a current switch, so that the P pair alone conducts
+below VSW (1.82 V, near code 194) and the N pair above it. A folded-cascode summing circuit, a
+floating class-AB output stage and cascoded Miller compensation follow. The calibration at VMID (1.2
+V) therefore trims the P pair and the summing circuit, which serve every code below the hand-over.
+The summing circuit's current error is cancelled in both pairs' ranges, while the N pair's own
+offset is not trimmed and enters the INL as a step across the hand-over.
+
+## 3. Pins
+
+The pins of the macro with its controller are listed below.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VSS | supply | 0 V | ground of the analog blocks and the logic |
+| DVDD | supply | 1.08 to 1.32 V | logic supply: controller, level-shifter inputs, CMP down-shifter |
+| VREF | input | 2.4 V | reference of the ladder and the divider |
+| IBIAS | input | 10 uA | bias current, sunk by an NMOS diode in eu_bias (about 0.8 V) |
+| D[7:0] | input | DVDD | code |
+| CLK | input | DVDD | calibration clock, 20 kHz |
+| RST_N | input | DVDD | active-low reset; its release starts the calibration |
+| OUT | output | 0 to VREF | buffered output into 10 pF and 10 kOhm to VSS; not valid while DONE is low |
+| DONE | output | DVDD | high once the calibration has ended |
+| TRIM[6:0] | output | DVDD | trim word: TRIM[5:0] is the M-2M code c, TRIM[6] the half-step bit h |
+
+## 4. Operating conditions
+
+Every figure of section 5 was taken at the corners below, which the specification's limits file
+locks. The slow corner is cold and the fast corner hot. Rows that add the other end of the
+temperature range, or another supply, say so in their corners column.
+
+| condition | tt | slow | fast |
+|---|---|---|---|
+| MOS process | tt | ss | ff |
+| VDD | 3.3 V | 3.0 V | 3.6 V |
+| DVDD | 1.2 V | 1.08 V | 1.32 V |
+| temperature | 27 C | -40 C | 105 C |
+| resistors, capacitors | typical | wcs | bcs |
+
+Every bench feeds the pins through real source impedances, as listed below.
+
+| input | value |
+|---|---|
+| VREF | 2.4 V through 10 Ohm |
+| IBIAS | 10 uA, with 10 MOhm and 1 pF across it |
+| D[7:0], CLK, RST_N | DVDD-level edges of 2 ns through 200 Ohm |
+| CLK | 20 kHz |
+| load on OUT | 10 pF in parallel with 10 kOhm to VSS |
+
+## 5. Electrical characteristics
+
+The buffer's offset is |V(OUT) - V(VLAD)| at code 128 unless stated. The trimdc bench runs the
+calibration's search as DC operating points, so its offset after calibration is that of the trim
+word that the search finds. The integration of each trial from VMID is shown by dacmain, the whole
+DAC with its controller in a transient from power-up. A draw is a fixed-seed mismatch sample of
+every device, and draw N has the same seed in every run. A limit marked "project" is a row
+that the project adds to the specification's in signoff/euptrim.toml.
+
+<!-- characteristics:begin -->
+Generated by scripts/curves.py (`make curves`) from the README's results table, that is the
+whole `signoff run signoff/euptrim.toml` of commit 0b2d529 in CI (SIGNOFF OPEN), and from the
+tt runs of section 7; do not edit by hand. Min and max are the least and greatest figure of
+that sign-off run over the corners and draws that the row covers, and a row run at one
+corner alone shows its figure under min or max, by its limit. Typ is the tt figure on
+nominal devices (the median of the tt draws for a row on draws), from the same sign-off
+run, or, where marked with an asterisk, from the tt runs of section 7, which may be of a
+later commit (named there) and so can lie outside min and max. Source: E is eu_core
+from its extracted layout with the other analog blocks from their schematics, S the
+schematic alone, R the controller's RTL in Icarus, M the Verilog-A model. A row that the
+sign-off run left open or did not hold yet is marked pending, with the bench that makes it.
+
+Offset: the rows are listed below.
+
+| parameter | conditions | corners | min | typ | max | limit | unit | row (bench) | source |
+|---|---|---|---|---|---|---|---|---|---|
+| offset after calibration | nominal devices, code 128 | tt, slow, fast | 0.1086 | 0.1632 | 0.1632 | 1.5 max | mV | offset_cal_nominal (trimdc) | E |
+| offset after calibration | 20 draws a corner | tt, slow, fast | 0.01581 | 0.139* | 0.2379 | 1.5 max | mV | offset_cal_mismatch (trimdc) | E |
+| offset after calibration, whole DAC with its controller | transient from power-up, nominal devices | tt, slow, fast | 0.1086 | 0.1632 | 0.1632 | 1.5 max | mV | offset_cal_transient (dacmain) | E |
+| untrimmed offset | balanced trim (c = 31, h = 1), nominal devices | tt, slow, fast | 0.0695 | 0.0695 | 0.1243 | none | mV | offset_raw_nominal (trimdc) | E |
+| untrimmed offset | balanced trim, 20 draws a corner | tt, slow, fast | 0.004241 | 0.5788* | 2.188 | none | mV | offset_raw_mismatch (trimdc) | E |
+| offset after calibration with supply ripple | 50 mV p-p, 1 MHz square on VDD from reset to DONE | tt, slow, fast | 0.1085 | 0.1631 | 0.1631 | 2.5 max | mV | offset_ripple (dacmain) | E |
+| sigma of the signed untrimmed offset | 20 draws a corner | tt, slow, fast | 0.9847 | 1.015 | 1.015 | 3.1 max (project) | mV | offset_raw_sigma (trimdc) | E |
+
+Static accuracy: the rows are listed below.
+
+| parameter | conditions | corners | min | typ | max | limit | unit | row (bench) | source |
+|---|---|---|---|---|---|---|---|---|---|
+| INL, endpoint, codes 4 to 255 | after calibration, 5 draws a corner | tt, slow, fast | 0.06538 | 0.08776* | 0.1242 | 1 max | LSB | inl (inl) | E |
+| INL, stretch limit | the same draws | tt, slow, fast | 0.06538 | 0.08776* | 0.1242 | 0.5 max stretch | LSB | inl_stretch (inl) | E |
+| DNL, codes 4 to 255, stretch limit | the same draws | tt, slow, fast | 0.04508 | 0.05932* | 0.1033 | 0.5 max stretch | LSB | dnl_stretch (inl) | E |
+| output error, worst of codes 4, 64, 128, 192, 255 | after the whole calibration, nominal devices | tt |  | 0.02775 |  | 1 max | LSB | function_tt (dacmain) | E |
+| output error, worst of codes 4, 64, 128, 192, 255 | after the whole calibration, nominal devices | tt, slow, fast | 0.02205 | 0.02775 | 0.0354 | 1 max | LSB | function (dacmain) | E |
+| model against transistors, output at 16 codes | nominal devices | tt, slow, fast |  | pending, model bench |  | 0.25 max, open | LSB | model_agree (model) | M |
+| output error, worst of the five codes | after the whole calibration, nominal devices | slow, VDD 3.6 V, DVDD 1.08 V |  |  | 0.02201 | 1 max (project) | LSB | function_vdd_high_dvdd_low (dacmain) | E |
+| model against transistors, output at 16 codes | 5 draws | tt |  | pending, model bench |  | 0.15 max (project) | LSB | model_agree_draws (model) | M |
+| model's own INL, codes 0 to 255 | fitted ladder weights | tt, slow, fast |  | pending, model bench |  | 1 max (project) | LSB | model_inl (model) | M |
+| model's own DNL, codes 0 to 255 | fitted ladder weights | tt, slow, fast |  | pending, model bench |  | 1 max (project) | LSB | model_dnl (model) | M |
+
+Trim: the rows are listed below.
+
+| parameter | conditions | corners | min | typ | max | limit | unit | row (bench) | source |
+|---|---|---|---|---|---|---|---|---|---|
+| trim span down, balanced to c = 0, h = 0 | nominal devices | tt, slow, fast at -40, 27, 105 C | 14.06 | 14.64* | 14.69 | 12 min | mV | trim_span_neg (trim) | E |
+| trim span up, balanced to c = 63, h = 1 | nominal devices | tt, slow, fast at -40, 27, 105 C | 14.44 | 14.88* | 14.86 | 12 min | mV | trim_span_pos (trim) | E |
+| largest step between neighbouring codes | h = 0, nominal devices | tt, slow, fast at -40, 27, 105 C | 0.4714 | 0.4756* | 0.4873 | 0.6 max | mV | trim_step (trim) | E |
+
+Dynamic performance: the rows are listed below.
+
+| parameter | conditions | corners | min | typ | max | limit | unit | row (bench) | source |
+|---|---|---|---|---|---|---|---|---|---|
+| settling, full-scale step to 0.5 LSB | codes 4 to 255 and back | tt, slow, fast | 0.4101 | 0.4412* | 0.4602 | 2 max | us | settle (settle) | E |
+| PSRR at 100 kHz | code 128, balanced trim | tt, slow, fast | 36.21 | 36.21 | 36.33 | 30 min | dB | psrr (psrr) | E |
+| phase margin, unity gain | worst of six codes, 10 pF, 10 kOhm | tt, slow, fast | 61.24 | 64.02* | 63.8 | 55 min | deg | pm (loop) | E |
+| ring after a 20 uA, 3 ns kick into OUT | codes 128 and 255 | tt, slow, fast | 0.0212 | 0.02145 | 0.02145 | 0.1 max (project) | ratio | ring_decay (ring) | E |
+| unity-gain frequency, least of six codes | 10 pF, 10 kOhm | slow at 105 C | 2.356 |  |  | 3 min (project), open | MHz | ugf_slow_hot (loop) | E |
+| phase margin, unity gain | worst of six codes, 10 pF, 10 kOhm | slow at 105 C | 66.76 |  |  | 55 min (project) | deg | pm_slow_hot (loop) | E |
+| settling, full-scale step to 0.5 LSB | codes 4 to 255 and back | slow at 105 C |  |  | 0.4471 | 2 max (project) | us | settle_slow_hot (settle) | E |
+| PSRR at 100 kHz | code 128, balanced trim | slow at 105 C | 34.14 |  |  | 30 min (project) | dB | psrr_slow_hot (psrr) | E |
+
+Supply current, calibration and logic: the rows are listed below.
+
+| parameter | conditions | corners | min | typ | max | limit | unit | row (bench) | source |
+|---|---|---|---|---|---|---|---|---|---|
+| VDD current after calibration | code 128, load included | tt |  | 321.3 |  | 700 max | uA | idd (dacmain) | E |
+| CLK edges from the release of RST_N to DONE | nominal devices | tt, slow, fast | 9 | 9 | 9 | 9 max | cycles | done (dacmain) | E |
+| changes of the trim word after DONE | nominal devices | tt, slow, fast | 0 | 0 | 0 | 0 max | changes | trim_frozen (dacmain) | E |
+| failures of the controller's self-checking bench | RTL against a model of the analog loop | tt |  | 0 |  | 0 max | failures | logic_bench (logic) | R |
+| unknown outputs after reset | RTL | tt |  | 0 |  | 0 max | outputs | logic_reset (reset) | R |
+| setup slack of euptrim_ctrl | slow and fast logic corners, 5% derate | tt |  | pending, flow bench |  | 0 min, open | ns | flow_setup (flow) |  |
+| hold slack of euptrim_ctrl | slow and fast logic corners, 5% derate | tt |  | pending, flow bench |  | 0 min, open | ns | flow_hold (flow) |  |
+| routing and antenna violations of euptrim_ctrl | the kit's stock flow | tt |  | pending, flow bench |  | 0 max, open | violations | flow_route (flow) |  |
+| level-shifter delay | into its heaviest load | slow, VDD 3.6 V, DVDD 1.08 V |  |  | 2.795 | 50 max (project) | ns | lsup_vdd_high_dvdd_low (lsup) | S |
+
+The drawn core's own rows (signoff/eu_core.toml) are listed below, at tt from run core
+of section 7. In the CI run named above, eu_core's whole sign-off (DRC, LVS and these
+rows at every corner) ended SIGNOFF PASS.
+
+| parameter | conditions | typ | limit | unit | row (bench) | source |
+|---|---|---|---|---|---|---|
+| phase margin of eu_core alone as a unity-gain follower | 10 pF, 10 kOhm, inputs across both pairs, trim balanced | 63.8 | 55 min | deg | core_pm (coreloop) | E |
+| largest distance from N+ outside NWell to a substrate tie (LU.b) | layout/rules.py on the GDS | 15.1 | 20 max (project) | um | lu_b (rules) | GDS |
+| Metal1 closer than 0.22 um beside a line wider than 0.3 um | layout/rules.py on the GDS | 0 | 0 max (project) | violations | m1_wide_space (rules) | GDS |
+| Metal1 closer than 0.6 um beside a line wider than 10 um | layout/rules.py on the GDS | 0 | 0 max (project) | violations | m1_wide10_space (rules) | GDS |
+| Metal2 to Metal5 closer than 0.24 um beside a line wider than 0.39 um | layout/rules.py on the GDS | 0 | 0 max (project) | violations | m25_wide_space (rules) | GDS |
+| Metal2 to Metal5 closer than 0.6 um beside a line wider than 10 um | layout/rules.py on the GDS | 0 | 0 max (project) | violations | m25_wide10_space (rules) | GDS |
+| TopMetal2 closer than 5 um beside a line wider than 5 um | layout/rules.py on the GDS | 0 | 0 max (project) | violations | tm2_wide_space (rules) | GDS |
+| gate centroid distance, P input pair | layout/rules.py on the GDS | 0 | 0.01 max (project) | um | centroid_p_pair (rules) | GDS |
+| gate centroid distance, replica pair of eu_trimref | layout/rules.py on the GDS | 0 | 0.01 max (project) | um | centroid_replica_pair (rules) | GDS |
+| gate centroid distance, N input pair | layout/rules.py on the GDS | 0 | 0.01 max (project) | um | centroid_n_pair (rules) | GDS |
+| gate centroid distance, folding mirror | layout/rules.py on the GDS | 0 | 0.01 max (project) | um | centroid_folding_mirror (rules) | GDS |
+| gate centroid distance, top current sources | layout/rules.py on the GDS | 0 | 0.01 max (project) | um | centroid_top_sources (rules) | GDS |
+
+Figures that no row holds, from the tt runs of section 7 (source E), are listed below.
+
+| parameter | conditions | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| offset error | after calibration, 5 draws | 0.02257 | 0.02825 | 0.03571 | LSB | inl (run typ) |
+| gain error | after calibration, 5 draws | 0.09716 | 0.2305 | 0.3277 | LSB | inl (run typ) |
+| full-scale error | after calibration, 5 draws | 0.1254 | 0.2537 | 0.3571 | LSB | inl (run typ) |
+| unity-gain frequency, least of six codes | nominal devices |  | 3.102 |  | MHz | loop (run typ) |
+| loop gain at 10 Hz, least of six codes | nominal devices |  | 79.54 |  | dB | loop (run typ) |
+| unity-gain frequency, least of six codes | nominal devices, at 105 C |  | 2.636 |  | MHz | loop (run typ) |
+| signed untrimmed offset, mean | 200 draws |  | -0.07919 |  | mV | trimdc (run trimdc) |
+| signed untrimmed offset, sigma | 200 draws, 95% interval 1.292 to 1.574 mV |  | 1.419 |  | mV | trimdc (run trimdc) |
+| untrimmed offset, largest magnitude | 200 draws |  | 4.142 |  | mV | trimdc (run trimdc) |
+| offset after calibration | 200 draws | 0.000184 | 0.1226 | 0.2452 | mV | trimdc (run trimdc) |
+| draws above 1.5 mV after calibration | 200 draws |  | 0 |  | draws | trimdc (run trimdc) |
+<!-- characteristics:end -->
+
+## 6. Calibration timing
+
+The controller decides one trim bit at each rising CLK edge after a two-flop release of RST_N. The
+sequence is listed below, counted in rising CLK edges after RST_N rises.
+
+| edge | event |
+|---|---|
+| RST_N low | CAL = 1, DONE = 0, TRIM = c 32 (bit 5 on trial), h = 0; asynchronous |
+| 1, 2 | the release passes the synchroniser |
+| 3 to 8 | b5, b4, b3, b2, b1, b0 decided in turn, the next bit put on trial |
+| 9 | h decided, DONE rises and CAL falls |
+| after 9 | TRIM frozen; only RST_N starts a new calibration |
+
+Each bit is kept when the comparator reads OUT > VMID (the trim is still short of the offset) and
+cleared otherwise, so the residual ends between 0 and half a trim step. At 20 kHz the calibration
+ends within 450 us of the release of RST_N. Each CLK period holds the phases below.
+
+| phase | CLK | switches | action |
+|---|---|---|---|
+| integrate | high, and low until the comparator has decided | S2 and S4 closed, S3 open | both inputs on VMID; OUT moves from VMID at 2 pi UGF times (Vos - Vtrim) |
+| strobe | falling edge (CMPCLK = CAL and not CLK) | as above | the StrongARM compares OUT with VMID; its latch holds the result to the next rising edge |
+| reset | low, once the comparator's valid flag is up | S2 and S3 closed, S4 open | the follower returns OUT to VMID plus the residual |
+| decide | rising edge | | the controller reads CMP and sets the next trial word |
+
+The open-loop op-amp does not settle (its dominant pole is near 300 Hz), so each trial must start
+from VMID and never from the rail where the last one ended. The integration gain over the 25 us of
+CLK high is about 470 at 3 MHz, which divides the comparator's own offset. OUT is not valid until
+DONE rises. In the dacmain bench (VDD ramp over 20 us, RST_N released at 30 us), DONE rose at the
+9th edge at every corner (row done of section 5). With the supply ripple it rose at the 9th edge at
+slow and fast for each of five strobe phases against the ripple's edges (doc/ripple-phase.md,
+schematic).
+
+## 7. Typical curves
+
+Each curve is drawn by `make curves` (scripts/curves.py) from `signoff sim` runs at the tt corner
+into build/curves/, one thread a simulation and two simulations at a time. Every curve comes from
+the whole DAC's transistors with eu_core from its extracted layout and the other analog blocks from
+their schematics (source E), on nominal devices unless a caption names draws. The same script checks
+each plotted table against the figure that its bench printed, and writes section 5's table.
+
+<!-- runs:begin -->
+Generated by scripts/curves.py (`make curves`); do not edit by hand. The runs of this
+edition are listed below, each with the commit of its sources and the files of ip/,
+benches/, layout/, euptrim_meas/, signoff/ and rtl/ that differed from that commit.
+
+| run | command (with `-j 2 --out build/curves/RUN`) | commit | local changes | started | minutes |
+|---|---|---|---|---|---|
+| typ | `signoff sim signoff/euptrim.toml inl trim settle psrr loop ring --corner tt` | b2c72aa | signoff/euptrim.toml, signoff/pending, benches/curves/, benches/model/, euptrim_meas/calib.py | 2026-12-25 13:55 UTC | 7.0 |
+| core | `signoff sim signoff/eu_core.toml coreloop rules --corner tt` | b2c72aa | signoff/euptrim.toml, signoff/pending, benches/curves/, benches/model/, euptrim_meas/calib.py | 2026-12-25 14:02 UTC | 0.1 |
+| curves | `signoff sim benches/curves/curves.toml loop_curve psrr_curve --corner tt` | b2c72aa | signoff/euptrim.toml, signoff/pending, benches/curves/, benches/model/, euptrim_meas/calib.py | 2026-12-25 14:02 UTC | 0.1 |
+| trimdc | `signoff sim signoff/euptrim.toml trimdc --corner tt --samples 200` | b2c72aa | signoff/euptrim.toml, signoff/pending, benches/curves/, benches/model/, euptrim_meas/calib.py | 2026-12-25 14:02 UTC | 26.5 |
+<!-- runs:end -->
+
+### 7.1 INL and DNL
+
+![INL and DNL after calibration, five draws, tt](curve_inl_dnl.png)
+
+Run typ, bench inl: the five fixed-seed draws of the row inl at tt, with the sign-off's seeds. Each
+draw is calibrated by trimdc's search and then stepped through codes 4 to 255 as a staircase
+transient, 1 us a code. The largest |INL| is 0.121 LSB and the largest |DNL| 0.100 LSB, against the
+specification's 1 LSB and the stretch rows' 0.5 LSB. The steps at codes 64, 128 and 192 are the
+ladder's major carries.
+
+### 7.2 Offset before and after calibration
+
+![Offset before and after calibration over 200 draws, tt](curve_offset_draws.png)
+
+Run trimdc, bench trimdc: 200 fixed-seed draws at tt, the command of the tt record
+(doc/trimdc-draws-tt.md) run again on the extracted core, because the record keeps only its summary
+and was made on the schematic before the core was drawn. Each draw runs the calibration's search as
+operating points, then RUN at code 128, and then the balanced trim (c = 31, h = 1) for the untrimmed
+offset. Left, the signed untrimmed offset: mean -0.08 mV, sigma 1.42 mV (95% interval 1.29 to 1.57
+mV), largest magnitude 4.14 mV. The narrowest trim span of the sign-off, 14.06 mV at slow and 105 C,
+lies 9.9 sigma out (8.9 at the interval's upper end). The record gave a sigma of 1.48 mV (1.35 to
+1.64 mV) on the schematic. Right, |offset| after the search against the untrimmed offset: median
+0.123 mV, largest 0.245 mV, no draw above 1.5 mV. The first 20 draws are the sign-off's 20 at tt
+(sigma 1.02 mV here).
+
+### 7.3 Settling
+
+![Full-scale steps, rising and falling, tt](curve_settle.png)
+
+Run typ, bench settle: code 4 to 255 at 10 us and back to 4 at 30 us, with 2 ns edges on the D pins
+and OUT into 10 pF and 10 kOhm. The lower plots give OUT's distance from its final value, with the
+0.5 LSB band shaded. OUT settles within 0.5 LSB 441 ns after the rising edge and 343 ns after the
+falling one, against the specification's 2 us.
+
+### 7.4 Loop gain and phase
+
+![Loop gain and phase of the buffer, tt](curve_loop.png)
+
+Run curves, bench loop_curve (benches/curves/loop_curve.sp): the loop bench's voltage injection
+between eu_calsw's INN terminal and the op-amp's input, at codes 16, 128, 192 and 240 in RUN with
+the balanced trim. Code 192 lies in the P-to-N hand-over about VSW (1.82 V, near code 194), where
+the input stage's gm peaks, so the unity-gain frequency is highest and the phase margin least. The
+phase margin is 74.1, 74.6, 64.3 and 69.1 degrees at the four codes, with the unity-gain frequency
+between 3.10 and 3.40 MHz. The loop bench itself (run typ) prints 64.0 degrees as the worst of its
+six codes at tt. The loop gain at low frequency is least at code 16 (OUT at 0.15 V), near the lower
+rail.
+
+### 7.5 Supply rejection against frequency
+
+![PSRR from VDD to OUT at mid-code, tt](curve_psrr.png)
+
+Run curves, bench psrr_curve (benches/curves/psrr_curve.sp): the psrr bench's AC source on VDD at
+code 128 in RUN with the balanced trim, swept from 10 Hz to 100 MHz. The rejection is 36.2 dB at 100
+kHz against the specification's 30 dB, and it falls with the loop gain, by about 20 dB a decade, to
+a least value of 4.7 dB near 7 MHz, above the loop's unity-gain frequency.
+
+### 7.6 Trim transfer
+
+![Trim transfer at -40, 27 and 105 C, tt](curve_trim.png)
+
+Run typ, bench trim: the follower at code 128 in RUN, stepped through the trim codes c = 0 to 63
+with h = 0, then c = 63 and the balanced c = 31 with h = 1 (squares), at -40, 27 and 105 C. The
+upper plot gives OUT against its value at the balanced trim, so it is the input-referred trim shift.
+The lower plot gives the step between neighbouring codes against the specification's 0.6 mV. Spans
+down and up are 14.69 and 14.84 mV at -40 C, 14.65 and 14.88 mV at 27 C, and 14.28 and 14.63 mV at
+105 C. The mean step is 0.465 mV at -40 and 27 C and 0.455 mV at 105 C, so it moves by 2% over the
+temperature range, because it follows the P pair's gm through eu_trimref. The step departs most from
+its mean at the carry from c = 31 to 32, where the M-2M's largest branch takes over: 0.376 mV at -40
+C and 0.492 mV at 105 C, the largest step of the three temperatures.
+
+### 7.7 Layout of eu_core
+
+![eu_core layout, 131 x 253 um](eu_core_layout.png)
+
+The picture is written by `make layout-png` from the GDS that layout/eu_core.py draws, and no
+simulation is involved. The PMOS rows (top sources, current switch, input pairs with the replica
+pair, cascodes and output device) are placed from VDD at the top, the two 40 x 40 um Miller
+capacitors in the middle with the output stage's damping RC to their right, and the NMOS rows and
+the trim row towards VSS at the bottom. The ports are labelled on metal at the top and bottom edges,
+and OUT on the right.
+
+## 8. Changes from the 90 nm original
+
+euptrim improves on the DAC described in "Digital Offset Calibration of an OPAMP Towards Improving
+Static Parameters of 90 nm CMOS DAC" (Radioengineering, vol. 23, no. 3, 2014). The changes and their
+reasons are listed below, with the article's section or table in parentheses.
+
+| part | 90 nm original | euptrim | reason |
+|---|---|---|---|
+| process, supply, temperature | standard 90 nm CMOS at 2.5 V, evaluated at 25 C (4) | IHP SG13G2 sg13_hv devices, VDD 3.0 to 3.6 V, -40 to 105 C | the SoC's analog supply, and an output of 0 to 2.4 V with headroom for the rail-to-rail stages |
+| offset detector | a simple inverter reads the op-amp output against VDD/2 (3.2) | a StrongARM comparator reads OUT against VMID, the voltage on both op-amp inputs | an inverter's threshold moves with process, temperature and supply; one VMID on the inputs and the comparator cancels the divider's error, and the comparator's own offset is divided by the integration gain of about 470 |
+| calibration reference | VDD/2 | VMID = VREF/2 from a divider of the reference | the offset is trimmed at mid-scale in the reference's terms, and a supply that carries ripple does not move it |
+| control logic | a serial counter (3.2), with a SAR compared in (Tab. 1) | a 7-step SAR in synthesisable SystemVerilog, DONE at the 9th CLK edge | a fixed calibration time of 450 us at 20 kHz against up to 64 counter steps; the SAR also gave the lowest spread after trimming in Tab. 1 |
+| mean-offset correction | a second converting network of one order lower keeps a 1 LSB correction current in one side after trimming (3.3) | eu_halfstep, one unit current decided as the SAR's last bit | the half step is part of the search, so the residual ends between 0 and half a step, at the cost of one unit and one clock |
+| trim step over temperature | an M-2M network, evaluated at 25 C only (3.1, 4) | the M-2M reference comes from eu_trimref, a replica of the P input pair at VMID against VTRIM, so the step is 3 dV / 128 = 0.469 mV | the hv PMOS mobility moves gm_p by about 1.5 : 1 from -40 to 105 C, which would push a fixed step out of the 0.381 to 0.6 mV window that the 12 mV span and the 0.6 mV step need |
+| trial sequence | the trim is stepped until the output differs from the reference (3.3) | each trial integrates from VMID, and once the comparator has decided, S3 closes the follower and S4 opens until the next edge | the open-loop op-amp does not settle, so a trial that began at the rail left by the last one would misread a residual of a few mV |
+| op-amp | rail-to-rail input, folded cascode, push-pull inverter output with common-mode feedback (3.1) | complementary pairs with a current switch at VSW = 91/120 VREF, folded-cascode summing circuit, floating class-AB output, cascoded Miller compensation, a series RC on the output PMOS gate | the current switch keeps the N pair under 1% of the tail at VMID, so the trim found there holds for every code below the hand-over; the class-AB stage sets a defined quiescent current; the RC damps the output stage's local loop, which rang at about 80 MHz and oscillated with the extracted core (doc/design-notes.md, note 11) |
+| untrimmed offset | standard deviation 5.5 mV, -17.4 to 18.2 mV (Tab. 1) | sigma of about 1 to 1.5 mV (section 5 and 7.2) | the input pairs, the folding mirror and the top sources are sized for matching (each input device at least 150 um^2), so the untrimmed spread sits far inside the 14 mV span |
+| layout | not described | eu_core drawn by a script from the kit's PCells, with common-centroid input and replica pairs, measured by the project's rules script, DRC clean and LVS matched | the offset that the trim must cover depends on matching that only the layout shows, and every bench simulates the extraction |
+| verification | one corner, 200 Monte Carlo runs in a commercial simulator (4) | ngspice at tt, slow and fast with fixed-seed draws, the whole DAC with its controller in one transient through d_cosim | the calibration is a loop of analog and logic that only a mixed simulation shows closing |
+
+Calibration of the ladder itself, which the article names as the way to improve its results further
+(5), is not part of euptrim either.
+
+The article's results after trimming and those of euptrim are compared below. The article's figures
+are signed ranges, for the op-amp alone with the SAR and the correction circuit (Tab. 1) and for the
+DAC over its 200 Monte Carlo runs (Tab. 2). euptrim's are magnitudes from the sign-off run of
+section 5 and from the runs of section 7, all on the extracted core.
+
+| figure | 90 nm original, after trimming | euptrim, after calibration | run |
+|---|---|---|---|
+| op-amp offset | -0.668 to 0.754 mV, sd 0.331 mV | 0.245 mV at most, median 0.123 mV (200 draws, tt); 0.238 mV at most (60 draws, tt, slow, fast) | trimdc, run trimdc and sign-off |
+| INL | -1.30 to 1.34 LSB | 0.124 LSB at most (15 draws, tt, slow, fast) | inl, sign-off |
+| DNL | -0.56 to 0.64 LSB | 0.103 LSB at most (the same draws) | inl, sign-off |
+| offset error | -1.02 to 1.04 LSB | 0.023 to 0.036 LSB (5 draws, tt) | inl, run typ |
+
+The article's INL and DNL include its ladder's mismatch in 90 nm and euptrim's that of rppd units of
+27.4 kOhm, 2 um wide, so the comparison shows the design as a whole rather than the trim alone.
+Offset, gain and full-scale error before and after calibration over 200 draws are the model's
+record (`make model-draws`, doc/model-draws.md), which this edition does not quote.
+
+## 9. Open items
+
+signoff/pending holds every row and part that is not met or not built yet, and no release is cut
+while one of them stands. Its items at the time of this edition are listed below.
+
+| item | state |
+|---|---|
+| ugf_slow_hot | the buffer's unity-gain frequency at slow and 105 C is 2.36 MHz (sign-off of 0b2d529) against the op-amp's 3 MHz budget, and 2.64 MHz at tt and 105 C (run typ of section 7). Three recorded attempts on the Miller capacitors and the output stage (doc/design-notes.md, note 14) reach 3 MHz only with the phase margin at fast below 55 degrees. Phase margin, settling and PSRR are met there. |
+| crossings_ugf_fast_wcs | the op-amp's block bench gives 2.72 MHz at ff, 3.6 V, 105 C with wcs passives and 2.59 MHz at ss, 3.0 V, 105 C with wcs passives, against 3 MHz (schematic, doc/crossings.md), by the same trade as ugf_slow_hot |
+| model | the Verilog-A model, its bench `model` (row model_agree) and its records `make model-linearity` and `make model-draws`, whose figures this edition leaves pending |
+| fault_ladder_leg | planted fault 2 (a 2R leg of bit 6 drawn as one unit) comes with the model, whose own INL row it must fail |
+| datasheet | this document, until it is reviewed with its curves |
+
+The controller's flow (rows flow_setup, flow_hold and flow_route) and the model's bench were built
+after the sign-off run of section 5, so its table still shows them as pending. The loop gain at 10 Hz,
+79.5 dB at tt and 72.5 dB at tt and 105 C as the least of the loop bench's six codes (run typ),
+includes the 10 kOhm load and the lower rail at code 16; the op-amp's own open-loop gain at VMID is
+at least 86.9 dB at every crossing (row opamp_a0, doc/crossings.md).
