@@ -14,10 +14,12 @@ euptrim dacmain: the whole DAC with its controller, from power-up through calibr
 * saw a CLK edge twice. Both are simulator cases, not the circuit's (doc/design-notes.md).
 * strobe moves CLK's falling edges alone (the StrongARM's strobe, CMPCLK = CAL & ~CLK): the middle
 * of each falling edge sits strobe after the start of a ripple rising edge (0.01u: on that edge,
-* 0.51u: on the falling one), rising edges unchanged. Swept by `make ripple-phase`.
+* 0.51u: on the falling one), rising edges unchanged. Swept by `make ripple-phase`: at fast a strobe
+* on the ripple's rising edge (0.01u) left 0.29 mV after calibration against 0.06 mV at 0.25u (its
+* last step decided the other way), so the default sits on that edge.
 * Figures (post): done_cycles, trim_moves, offset_cal_mv, code_err_lsb, idd_ua, trim_word.
 .param ripple=0
-.param strobe=0.25u
+.param strobe=0.01u
 .model euptrim_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/euptrim_ctrl_cosim.vvp"]
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp

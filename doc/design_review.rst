@@ -121,5 +121,8 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - A recorded sweep of the strobe's phase against the ripple edge; the bench's default moves to
        the worst phase.
      - ``make ripple-phase`` at slow and fast on trimdc's largest-offset draw, recorded
-       (doc/ripple-phase.md): five phases at slow and fast, two of them on a ripple edge; no phase
-       moved the trim word or the offset, so the default stays at 0.25 us.
+       (doc/ripple-phase.md, extracted core, sources of b2c72aa): five phases at slow and fast, two
+       of them on a ripple edge. At fast a strobe on the ripple's rising edge (0.01 us) or in the
+       ripple's low half decided the half step the other way (0.292 mV after calibration against
+       0.061 mV at 0.25 us), so the dacmain bench's default moved to 0.01 us; row offset_ripple,
+       sign-off.

@@ -126,6 +126,11 @@ def record(rows, nominal_rows, default):
     if len(sources) != 1 or None in sources:
         sys.exit(f"ripple-phase: the nominal runs come from {sources}, not one source")
     source = sources.pop()
+    # signoff names a run "schematic" whenever a block came from SPICE; the drawn core is named
+    if any("extracted by Magic" in c.read_text() for c in OUT.glob("dacmain_*/spec/dacmain/*/cells.spice")):
+        source = "extracted eu_core with the other blocks' schematics"
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True).stdout.strip() or "unknown"
     lines = [
         "# Strobe phase against the VDD ripple",
         "",
@@ -140,7 +145,7 @@ def record(rows, nominal_rows, default):
         "untrimmed offset (`signoff sim signoff/euptrim.toml trimdc --corner CORNER`); dacmain then",
         "runs from a copy of signoff's nominal dacmain deck (`signoff sim signoff/euptrim.toml dacmain",
         f"--corner CORNER --samples 0 --at ripple={RIPPLE}`) with trimdc's sample header and the phase",
-        "set, and its figures come from `python3 -m euptrim_meas.post dacmain`.",
+        f"set, and its figures come from `python3 -m euptrim_meas.post dacmain`. Sources: commit {commit}.",
         "",
         "The nominal runs of signoff at the phase of that time are listed first, with their verdict lines.",
         "",

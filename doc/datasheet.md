@@ -248,7 +248,8 @@ CLK high is about 470 at 3 MHz, which divides the comparator's own offset. OUT i
 DONE rises. In the dacmain bench (VDD ramp over 20 us, RST_N released at 30 us), DONE rose at the
 9th edge at every corner (row done of section 5). With the supply ripple it rose at the 9th edge at
 slow and fast for each of five strobe phases against the ripple's edges (doc/ripple-phase.md,
-schematic).
+extracted core), and a strobe on the ripple's rising edge, the worst phase at fast, is the dacmain
+bench's default.
 
 ## 7. Typical curves
 
@@ -406,5 +407,5 @@ this op-amp, so they stand, printed as unmet, with their best figures. They are 
 | crossings_ugf_fast_wcs | the op-amp's block bench gives 2.72 MHz at ff, 3.6 V, 105 C with wcs passives and 2.59 MHz at ss, 3.0 V, 105 C with wcs passives, against 3 MHz (schematic, doc/crossings.md), by the same trade as ugf_slow_hot |
 
 The loop gain at 10 Hz, 79.5 dB at tt and 72.5 dB at tt and 105 C as the least of the loop bench's
-six codes (run typ), includes the 10 kOhm load and the lower rail at code 16; the op-amp's own open-
-loop gain at VMID is at least 86.9 dB at every crossing (row opamp_a0, doc/crossings.md).
+six codes (run typ), includes the 10 kOhm load and the lower rail at code 16; the op-amp's own
+open-loop gain at VMID is at least 86.9 dB at every crossing (row opamp_a0, doc/crossings.md).

@@ -7,21 +7,21 @@ edge against the 1 MHz square ripple on VDD (0.05 V peak to peak, 20 ns edges) b
 parameter strobe of benches/dacmain.sp, with CLK's rising edges left where they are. The
 phase is the time from the start of a ripple rising edge to the middle of CLK's falling edge,
 so 0.01 us and 0.51 us put the strobe exactly on a ripple edge. All figures come from the
-schematic. Each corner's draw is the one of trimdc's 20 fixed-seed draws with the largest
+extracted eu_core with the other blocks' schematics. Each corner's draw is the one of trimdc's 20 fixed-seed draws with the largest
 untrimmed offset (`signoff sim signoff/euptrim.toml trimdc --corner CORNER`); dacmain then
 runs from a copy of signoff's nominal dacmain deck (`signoff sim signoff/euptrim.toml dacmain
 --corner CORNER --samples 0 --at ripple=0.05`) with trimdc's sample header and the phase
-set, and its figures come from `python3 -m euptrim_meas.post dacmain`.
+set, and its figures come from `python3 -m euptrim_meas.post dacmain`. Sources: commit b2c72aa.
 
 The nominal runs of signoff at the phase of that time are listed first, with their verdict lines.
 
 | corner | devices | phase (us) | offset_cal_mv | trim word | done_cycles | code_err_lsb |
 |---|---|---|---|---|---|---|
-| slow | nominal | 0.25 | 0.149 | 31 | 9 | 0.024 |
-| fast | nominal | 0.25 | 0.108 | 31 | 9 | 2.128 |
+| slow | nominal | 0.25 | 0.151 | 31 | 9 | 0.022 |
+| fast | nominal | 0.25 | 0.109 | 31 | 9 | 0.035 |
 
-- slow: `row offset_ripple, met on the schematic: 0.148596 mV (at most 2.5) at slow ripple=0.05`
-- fast: `row offset_ripple, met on the schematic: 0.1084 mV (at most 2.5) at fast ripple=0.05`
+- slow: `row offset_ripple, met on the schematic: 0.151484 mV (at most 2.5) at slow ripple=0.05`
+- fast: `row offset_ripple, met on the schematic: 0.10886 mV (at most 2.5) at fast ripple=0.05`
 
 The sweep on each corner's largest-offset draw is given in the next table (limits: offset
 2.5 mV with ripple, DONE by the 9th edge, code error 1 LSB). The ripple stops at DONE, before
@@ -29,18 +29,18 @@ the codes are set, so the phase reaches offset_cal_mv only through the trim word
 
 | corner | draw (seed) | untrimmed (mV) | trimdc word | phase (us) | strobe | offset_cal_mv | trim word | done_cycles | code_err_lsb |
 |---|---|---|---|---|---|---|---|---|---|
-| slow | 16 | 6.540 | 18 | 0.01 | on the ripple's rising edge | 0.130 | 18 | 9 | 0.239 |
-| slow | 16 | 6.540 | 18 | 0.125 | ripple high | 0.130 | 18 | 9 | 0.239 |
-| slow | 16 | 6.540 | 18 | 0.25 (bench default) | ripple high | 0.130 | 18 | 9 | 0.239 |
-| slow | 16 | 6.540 | 18 | 0.51 | on the ripple's falling edge | 0.130 | 18 | 9 | 0.239 |
-| slow | 16 | 6.540 | 18 | 0.75 | ripple low | 0.130 | 18 | 9 | 0.239 |
-| fast | 10 | 2.849 | 88 | 0.01 | on the ripple's rising edge | 0.152 | 88 | 9 | 1.092 |
-| fast | 10 | 2.849 | 88 | 0.125 | ripple high | 0.152 | 88 | 9 | 1.043 |
-| fast | 10 | 2.849 | 88 | 0.25 (bench default) | ripple high | 0.152 | 88 | 9 | 1.107 |
-| fast | 10 | 2.849 | 88 | 0.51 | on the ripple's falling edge | 0.152 | 88 | 9 | 1.092 |
-| fast | 10 | 2.849 | 88 | 0.75 | ripple low | 0.152 | 88 | 9 | 1.044 |
+| slow | 13 | 2.134 | 90 | 0.01 | on the ripple's rising edge | 0.147 | 90 | 9 | 0.155 |
+| slow | 13 | 2.134 | 90 | 0.125 | ripple high | 0.147 | 90 | 9 | 0.155 |
+| slow | 13 | 2.134 | 90 | 0.25 (bench default) | ripple high | 0.147 | 90 | 9 | 0.155 |
+| slow | 13 | 2.134 | 90 | 0.51 | on the ripple's falling edge | 0.147 | 90 | 9 | 0.155 |
+| slow | 13 | 2.134 | 90 | 0.75 | ripple low | 0.147 | 90 | 9 | 0.155 |
+| fast | 13 | 2.157 | 90 | 0.01 | on the ripple's rising edge | 0.292 | 26 | 9 | 0.171 |
+| fast | 13 | 2.157 | 90 | 0.125 | ripple high | 0.061 | 90 | 9 | 0.148 |
+| fast | 13 | 2.157 | 90 | 0.25 (bench default) | ripple high | 0.061 | 90 | 9 | 0.148 |
+| fast | 13 | 2.157 | 90 | 0.51 | on the ripple's falling edge | 0.061 | 90 | 9 | 0.148 |
+| fast | 13 | 2.157 | 90 | 0.75 | ripple low | 0.292 | 26 | 9 | 0.171 |
 
-At slow, no phase gave a larger offset after calibration than the bench's default of 0.25 us (0.130 mV).
-At fast, no phase gave a larger offset after calibration than the bench's default of 0.25 us (0.152 mV).
+At slow, no phase gave a larger offset after calibration than the bench's default of 0.25 us (0.147 mV).
+At fast, the largest offset after calibration is 0.292 mV at 0.01 us, against 0.061 mV at the bench's default of 0.25 us.
 
-Misses: fast at 0.01 us, fast at 0.125 us, fast at 0.25 us, fast at 0.51 us, fast at 0.75 us.
+Every run met the three limits.
