@@ -7,11 +7,11 @@ euptrim dacmain: the whole DAC with its controller, from power-up through calibr
 *   so the 9th edge after RST_N's release is at 450.25 us; code 128 during calibration, then 4, 64,
 *   128, 192, 255, each held 30 us from 460 us. ripple (V p-p, default 0) adds a 1 MHz square on VDD
 *   from 20 us to 450 us (reset through DONE).
-* CLK starts high (first falling edge at 25.25 us), so CMPCLK = CAL & ~CLK holds the StrongARM in
+* CLK starts high (first falling edge at 25 us plus strobe), so CMPCLK = CAL & ~CLK holds the StrongARM in
 * precharge while VDD ramps: with CLK low there, its latch regenerating slowly near VDD = 1 V once
-* stopped ngspice. The CLK edges sit 0.25 us after the ripple's edges, not on them: an edge of the
-* ripple makes ngspice reject time steps, and the controller in d_cosim (which cannot step back) then
-* saw a CLK edge twice. Both are simulator cases, not the circuit's (doc/design-notes.md).
+* stopped ngspice. CLK's rising edges sit 0.25 us after the ripple's edges, not on them: an edge of
+* the ripple makes ngspice reject time steps, and the controller in d_cosim (which cannot step back)
+* then saw a CLK edge twice. Both are simulator cases, not the circuit's (doc/design-notes.md).
 * strobe moves CLK's falling edges alone (the StrongARM's strobe, CMPCLK = CAL & ~CLK): the middle
 * of each falling edge sits strobe after the start of a ripple rising edge (0.01u: on that edge,
 * 0.51u: on the falling one), rising edges unchanged. Swept by `make ripple-phase`: at fast a strobe

@@ -13,12 +13,14 @@ xmt t clk vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm1 x1 inp t vss sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm2 x2 inn t vss sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 *---- latch
+* near minimum, so the regeneration nodes o1 and o2 stay small; the input pair sets the offset
 xm3 o1 o2 x1  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm4 o2 o1 x2  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm5 o1 o2 vdd vdd sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm6 o2 o1 vdd vdd sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 *---- precharge
-* the inner nodes x1 and x2 too, so that no decision remembers the last
+* the inner nodes x1 and x2 too, so that no decision remembers the last. Minimum size: the whole
+* low half of CLK is there to precharge
 xm7  o1 clk vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm8  o2 clk vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm9  x1 clk vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

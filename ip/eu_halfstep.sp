@@ -15,6 +15,7 @@ xh3 k3 iref k2  vss sg13_hv_nmos w=1u l=71u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xh4 xh iref k3  vss sg13_hv_nmos w=1u l=71u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *---- steering pair
+* minimum size, in series with the saturated stack, so their drop does not count
 xwl tl   h  xh vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwd dump hb xh vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

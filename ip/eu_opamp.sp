@@ -25,6 +25,7 @@ xmpt ptail vbp vdd   vdd   sg13_hv_pmos w=80u  l=2u as=27.2p ad=27.2p ps=160.7u 
 xmsw nsw   vsw ptail ptail sg13_hv_pmos w=160u l=2u as=54.4p ad=54.4p ps=320.7u pd=320.7u
 
 *---- N tail
+* 1:1 mirror at the P tail's L: above the hand-over the N pair takes the whole switched tail
 xmnsd nsw   nsw vss vss sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmnt  ntail nsw vss vss sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
@@ -49,7 +50,8 @@ xmp2c pr vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
 xmp2d pr vbp vdd vdd sg13_hv_pmos w=50u l=5u as=17p ad=17p ps=100.7u pd=100.7u
 
 *---- PMOS cascodes
-* bulk at the source (own n-well): no body effect, Vsg about 1.05 V
+* bulk at the source (own n-well): no body effect, Vsg about 1.05 V. 40u/1u: short and wide for a
+* high pole at pr, where xcm1 enters
 xmp3 na vbpc pl pl sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmp4 gp vbpc pr pr sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
@@ -69,7 +71,8 @@ xmn2c tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68
 xmn2d tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 *---- NMOS cascodes
-* gate at vbnc, holding tl and tr at about 0.5 V
+* gate at vbnc, holding tl and tr at about 0.5 V; 40u/1u like the PMOS cascodes, for the pole
+* at tr, where xcm2 enters
 xmn3 nb vbnc tl vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmn4 gn vbnc tr vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 

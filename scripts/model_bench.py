@@ -130,7 +130,7 @@ def records(text):
             try:
                 current[w[0].lower()] = float(w[2])
             except ValueError:
-                pass
+                raise BenchError(f"unreadable value in the log: {line.strip()}") from None
     return out
 
 
@@ -257,12 +257,23 @@ def model(workdir, params, vdd):
     return bits[6] * 64 + sum(bits[k] << k for k in range(6)), np.array(volts), np.array(raw)
 
 
+def errors(trans, volts):
+    """Model less transistors at each code, in LSB."""
+    if not trans:
+        raise BenchError("no transistor codes to compare")
+    return {c: (volts[c] - v) / LSB for c, v in trans.items()}
+
+
+def worst(errs):
+    return max(abs(e) for e in errs.values())
+
+
 def figures(workdir, header, netlist, vdd):
     rec = transistors(workdir, header, netlist)
     params, notes = fit(rec, vdd)
     mword, volts, _ = model(workdir, params, vdd)
     trans = {c: rec[("point", c)]["v(out)"] for c in CODES16}
-    errs = {c: (volts[c] - trans[c]) / LSB for c in CODES16}
+    errs = errors(trans, volts)
     lin = linearity(np.arange(256), volts, VREF)
     bits = rec["word"]
     tword = bits[6] * 64 + sum(bits[k] << k for k in range(6))
@@ -272,7 +283,7 @@ def figures(workdir, header, netlist, vdd):
         f.write(f"trim_word {tword}\nmodel_trim_word {mword}\n")
         for c in CODES16:
             f.write(f"code {c} {trans[c]:.9g} {volts[c]:.9g} {errs[c]:+.4f}\n")
-    return {"err_lsb": max(abs(e) for e in errs.values()), "inl_lsb": lin["inl_lsb"],
+    return {"err_lsb": worst(errs), "inl_lsb": lin["inl_lsb"],
             "dnl_lsb": lin["dnl_lsb"], "trim_word": tword, "model_trim_word": mword}
 
 

@@ -189,7 +189,11 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   (IBIAS is a fixed external current, so nothing in the macro makes gm constant), while the phase
   margin at fast is set by the output pole (xmpo's gm into 10 pF) and the mirror pole, so Cc cannot
   come down.
-- Attempt 1: Miller capacitors 36 x 36 um (from 40 x 40). Loop bench on a scratch copy, schematic:
+- Runs: a scratch clone of 95d85af with eu_core's four blocks simulated from their schematics and
+  ip/eu_opamp.sp changed as below, `signoff sim signoff/euptrim.toml loop --corner slow --at
+  temp=105` and `--corner fast`. The unchanged clone gave 2.37 MHz at slow and 105 C and 62.1
+  degrees at fast.
+- Attempt 1: Miller capacitors 36 x 36 um (from 40 x 40), schematic:
   UGF 2.84 MHz at slow and 105 C, phase margin 56.1 degrees at fast (62.1 before), one degree above
   the specification's 55 on the schematic, below the 60-degree design target.
 - Attempt 2: 33 x 33 um. UGF 3.29 MHz at slow and 105 C, phase margin 50.5 degrees at fast (missed).
