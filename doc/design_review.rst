@@ -5,8 +5,8 @@
 Design review cases
 ===================
 
-The plan was reviewed twice by reviewers who had no part in it: R1-R5 before the first circuits,
-S1-S7 before the core was drawn, and the level-shifter case in between. The table below gives each
+The plan's design review came in two rounds: R1-R5 before the first circuits, S1-S7 before the
+core was drawn, and the level-shifter case in between. The table below gives each
 failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 "Sign-off" is a whole ``signoff run`` in CI on a clean clone; "recorded" runs are make targets
 outside CI, whose records are in doc/. Figures come from the schematic unless the run says

@@ -1,7 +1,7 @@
 #==================================================================================================
 # figures.tcl  slack and antenna count of the routed controller
 #==================================================================================================
-# One corner a session, as sign-off times it, so no corner's latency leaks into another's.
+# One corner an OpenROAD run, as sign-off times it, so no corner's latency leaks into another's.
 foreach lib $::env(LIB_FILES) { read_liberty $lib }
 read_db $::env(RESULTS_DIR)/6_final.odb
 

@@ -35,7 +35,7 @@ for file in 6_final.odb 6_final.spef 6_final.gds; do
   [[ -s $results/$file ]] || fail "no $file"
 done
 
-#---- slack, one corner a session
+#---- slack, one corner an OpenROAD run
 setup=""
 hold=""
 antenna=""
