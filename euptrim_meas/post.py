@@ -35,20 +35,26 @@ def _dir():
     return Path(d)
 
 
-def post_inl(d):
+def read_staircase(path):
+    """OUT at the end of each code's hold in inl's staircase table: (codes, volts, mean VREF)."""
     pins = [f"d{k}" for k in range(8)]
-    t, w = read_wrdata(d / "inl_codes.txt", pins + ["vout", "vref", "dvdd"])
+    t, w = read_wrdata(path, pins + ["vout", "vref", "dvdd"])
     code = np.arange(INL_FIRST, 256)
     t_read = (code - INL_FIRST + 1) * INL_HOLD - 0.02 * INL_HOLD    # the end of each code's hold
     if t[-1] < t_read[-1]:
-        raise MeasureError(f"inl_codes.txt ends at {t[-1]:.3g} s, before the last code was read")
+        raise MeasureError(f"{path} ends at {t[-1]:.3g} s, before the last code was read")
     level = 0.5 * float(np.median(w["dvdd"]))
     seen = sum((np.array([waves.value_at(t, w[p], x) for x in t_read]) > level).astype(int) << k
                for k, p in enumerate(pins))
     if not np.array_equal(seen, code):
-        raise MeasureError("inl_codes.txt: the D pins do not step through codes 4..255")
+        raise MeasureError(f"{path}: the D pins do not step through codes {INL_FIRST}..255")
     vout = np.array([waves.value_at(t, w["vout"], x) for x in t_read])
-    lin = linearity(code, vout, float(np.mean(w["vref"])))
+    return code, vout, float(np.mean(w["vref"]))
+
+
+def post_inl(d):
+    code, vout, vref = read_staircase(d / "inl_codes.txt")
+    lin = linearity(code, vout, vref)
     emit("inl_lsb", lin["inl_lsb"])
     emit("dnl_lsb", lin["dnl_lsb"])
     emit("offset_err_lsb", lin["offset_lsb"])

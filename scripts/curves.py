@@ -21,8 +21,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from euptrim_meas import waves                                              # noqa: E402
 from euptrim_meas.linearity import linearity                                # noqa: E402
-from euptrim_meas.post import (INL_FIRST, INL_HOLD, SETTLE_DOWN, SETTLE_END,  # noqa: E402
-                               SETTLE_UP)
+from euptrim_meas.post import (SETTLE_DOWN, SETTLE_END, SETTLE_UP,          # noqa: E402
+                               read_staircase)
 from euptrim_meas.stats import spread                                       # noqa: E402
 from euptrim_meas.table import MeasureError, read_wrdata                    # noqa: E402
 from euptrim_meas.trimsteps import trim_figures                             # noqa: E402
@@ -135,19 +135,8 @@ def note(ax, text, top=False):
 
 #---- INL and DNL
 def inl_draw(d):
-    pins = [f"d{k}" for k in range(8)]
-    t, w = read_wrdata(d / "inl_codes.txt", pins + ["vout", "vref", "dvdd"])
-    code = np.arange(INL_FIRST, 256)
-    t_read = (code - INL_FIRST + 1) * INL_HOLD - 0.02 * INL_HOLD
-    if t[-1] < t_read[-1]:
-        raise MeasureError(f"{d}/inl_codes.txt ends before the last code")
-    level = 0.5 * float(np.median(w["dvdd"]))
-    seen = sum((np.array([waves.value_at(t, w[p], x) for x in t_read]) > level).astype(int) << k
-               for k, p in enumerate(pins))
-    if not np.array_equal(seen, code):
-        raise MeasureError(f"{d}/inl_codes.txt: the D pins do not step through codes 4..255")
-    vout = np.array([waves.value_at(t, w["vout"], x) for x in t_read])
-    lin = linearity(code, vout, float(np.mean(w["vref"])))
+    code, vout, vref = read_staircase(d / "inl_codes.txt")
+    lin = linearity(code, vout, vref)
     bench = printed(d, ["inl_lsb", "dnl_lsb"])
     for key in ("inl_lsb", "dnl_lsb"):
         if abs(bench[key] - lin[key]) > 1e-3:
