@@ -43,8 +43,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole DAC with its controller calibrating itself at the typical corner
-# (prints done_cycles, trim_word, offset_cal_mv, code_err_lsb and idd_ua)
-main: setup rtl
+# (prints done_cycles, trim_word, offset_cal_mv, code_err_lsb and idd_ua); the layout is drawn
+# first, because every bench simulates the extracted eu_core
+main: setup rtl layout
 	signoff sim $(CONFIG) dacmain --corner tt --samples 0 --at ripple=0
 
 # generated bench inputs (committed with their generator)
