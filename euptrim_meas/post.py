@@ -74,7 +74,7 @@ def post_trim(d):
     emit("span_pos_mv", 1e3 * f["span_pos"])
     emit("step_max_mv", 1e3 * f["step_max"])
     emit("half_mv", 1e3 * f["half"])
-    emit("monotonic", 1.0 if f["monotonic"] else 0.0)
+    emit("monotonic", f["backward"])
 
 
 def post_dacmain(d):

@@ -7,6 +7,7 @@
 #   span_pos = |OUT(c63, h1) - OUT(c31, h1)|
 #   step_max = max over c of |OUT(c+1, h0) - OUT(c, h0)|
 #   half     = |OUT(c31, h1) - OUT(c31, h0)|
+#   backward = steps where OUT rises: c to c+1 at h = 0, and h 0 to 1 at c = 31
 import numpy as np
 
 from .table import MeasureError
@@ -26,5 +27,5 @@ def trim_figures(out_h0, out_c63_h1, out_c31_h1):
         "span_pos": abs(out_c63_h1 - out_c31_h1),
         "step_max": float(np.max(np.abs(steps))),
         "half": abs(out_c31_h1 - out_h0[31]),
-        "monotonic": bool(np.all(steps < 0) or np.all(steps > 0)),
+        "backward": int(np.sum(steps > 0)) + int(out_c31_h1 > out_h0[31]),
     }

@@ -47,6 +47,17 @@ def test_inl_known_bow(monkeypatch, tmp_path, capsys):
     assert f["offset_err_lsb"] == pytest.approx(2.0, abs=0.01)
 
 
+def test_trim_backward_step(monkeypatch, tmp_path, capsys):
+    s = 0.5e-3
+    c = np.arange(64)
+    vout = np.concatenate([1.2 - (c - 31.5) * s, [1.2 - 32 * s, 1.2]])
+    vout[40:64] += 1.5 * s                                     # c = 39 to 40 raises OUT by s/2
+    write_wrdata(tmp_path / "trim_codes.txt", np.arange(66.0), vout)
+    rc, f = run(monkeypatch, tmp_path, "trim", capsys)
+    assert rc == 0
+    assert f["monotonic"] == 1
+
+
 def test_trim_known_step(monkeypatch, tmp_path, capsys):
     s = 0.5e-3
     c = np.arange(64)
@@ -58,6 +69,7 @@ def test_trim_known_step(monkeypatch, tmp_path, capsys):
     assert f["span_pos_mv"] == pytest.approx(16.0, abs=1e-6)
     assert f["step_max_mv"] == pytest.approx(0.5, abs=1e-6)
     assert f["half_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert f["monotonic"] == 0
 
 
 @pytest.mark.parametrize("which", ["inl", "trim", "dacmain", "settle"])

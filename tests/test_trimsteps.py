@@ -24,13 +24,35 @@ def test_ideal_spans_and_steps():
     assert f["span_pos"] == pytest.approx(32 * S)
     assert f["step_max"] == pytest.approx(S)
     assert f["half"] == pytest.approx(S / 2)
-    assert f["monotonic"]
+    assert f["backward"] == 0
 
 
 def test_wide_step_is_the_worst_wherever_it_is():
     for where in (3, 40):
         f = trim_figures(*outputs(wide=where))
         assert f["step_max"] == pytest.approx(1.5 * S)
+
+
+def test_backward_steps_are_counted_wherever_they_are():
+    for first, second in ((5, 50), (50, 5)):
+        h0, c63, c31 = outputs()
+        h0[first + 1:] += 1.25 * S                            # c to c+1 raises OUT by s/4
+        h0[second + 1:] += 3.0 * S                            # and by 2 s here
+        f = trim_figures(h0, c63, c31)
+        assert f["backward"] == 2
+        assert f["step_max"] == pytest.approx(2 * S)
+
+
+def test_half_step_the_wrong_way_is_a_backward_step():
+    h0, c63, _ = outputs()
+    f = trim_figures(h0, c63, h0[31] + S / 2)
+    assert f["backward"] == 1
+    assert f["half"] == pytest.approx(S / 2)
+
+
+def test_reversed_network_has_every_step_backward():
+    f = trim_figures(*outputs(s=-S))
+    assert f["backward"] == 64
 
 
 def test_reversed_network_still_gives_magnitudes():
