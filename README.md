@@ -121,10 +121,19 @@ stands in `signoff/pending` with its reason.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
-    make main        # the main job: the whole DAC calibrating itself at typical (dacmain, tt);
-                     # prints done_cycles, trim_word, offset_cal_mv, code_err_lsb and idd_ua
+    make main        # the main job: the whole DAC calibrating itself at typical (dacmain, tt),
+                     # with eu_core drawn and extracted first
     bash .ci/run     # installs what it uses, builds, runs the tests and the whole sign-off
                      # (`make check`); fails on SIGNOFF FAIL or ERROR
+
+`make main` on a clean clone of commit deb1146 with an empty HOME took 112 s here. It installs
+NumPy and pytest, compiles the controller, draws eu_core and runs dacmain twice at tt on its
+extraction, as it stands and with VDD 3.6 V and DVDD 1.08 V (the case of the row
+function_vdd_high_dvdd_low). Each run prints one line of figures, which were done_cycles 9,
+trim_moves 0, trim_word 31, offset_cal_mv 0.165, idd_ua 317 and code_err_lsb 0.028 in the first run.
+A line follows for each row of dacmain at those runs, each "met on the schematic" in signoff's words
+(the other blocks are schematics), and signoff's closing line "Not a sign-off". The target sets the
+ripple to zero, so the row offset_ripple is printed there without its ripple.
 
 `bash .ci/run` on a clean clone of commit 8d8b4af with an empty HOME took 791 s on 8 cores
 (eu_core: SIGNOFF PASS; euptrim: SIGNOFF OPEN on ugf_slow_hot alone, which signoff/pending lists

@@ -1,7 +1,13 @@
 # Design notes: failures met, their causes and fixes
 
 Each note names the run that showed the failure (bench, corner, source) and the one that shows the
-fix. All runs here are on the schematics (no block is drawn yet), with `signoff sim` unless stated.
+fix, with `signoff sim` unless stated. eu_core (the op-amp with both trim networks and the gm
+replica) is drawn by layout/eu_core.py and extracted, and from commit 9fcb5a4 on every bench of the
+whole DAC simulates its extraction, with the other blocks from their schematics. Notes 1 to 9 were
+run on the schematics before the core was drawn, and notes 10, 12 and 13 on block benches, whose
+blocks are schematics. Notes 11 and 14 say which of their runs used the schematic and which the
+extraction, note 16 compares the model with the extracted core, and the runs of the later notes
+are on the extracted core unless they say otherwise.
 
 ## 1. eu_core did not pass IBIAS's gate to the op-amp
 - Seen: the first whole-macro netlist did not elaborate (`Too few parameters for subcircuit type
@@ -223,3 +229,37 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   `make model-linearity` (doc/model-linearity.md): model.err_lsb 0.041, 0.033 and 0.129 LSB at tt,
   slow and fast, extracted core; the 0.129 at fast falls at code 0, where the buffer keeps a floor
   of 0.3-1.4 mV into its load that the model leaves out.
+
+## 24. rppd printed over a thousand vmax warnings in an inl draw at fast
+- Seen: inl at fast on mismatch draw 1 (`signoff sim signoff/euptrim.toml inl --corner fast
+  --samples 2 -j 1`, extracted eu_core, commit cef6481): 1392 lines 'V(i1,c) voltage is greater than
+  specified by vmax' (or V(i2,c)) in run.log, and 130 on draw 2. They name 128 rppd instances: the
+  ladder's leg and series units, eu_middiv's units and xrh of eu_trimref.
+- Cause: Newton iterations, not the solution. The kit's res_rppd card leaves r3_cmc's vmax at its
+  default of 9.9e9 V; one 2u/20u unit printed nothing with 1e9 V across it and the warning with
+  2e10 V. Every warning of the log falls inside the first, plain Newton attempt of an operating
+  point: the seven points of the calibration's search (20, 244, 244, 208, 164, 246 and 246 lines)
+  and the transient's initial point (20 lines). Each of those attempts diverged, and dynamic gmin
+  stepping then converged. The 252 us staircase that the figures are read from printed none. In the
+  converged initial point the largest node voltage is VDD (3.6 V), and the ladder's and the
+  divider's nodes lie at or below 2.40 V against their bodies on VSS, nine orders of magnitude
+  below vmax.
+- Fix: none in the circuit. The lines record trial iterates that Newton threw away, and they can
+  be read past wherever the analysis went on to converge.
+
+## 25. The noise bench found no operating point
+- Seen: noise at tt, first cut (extracted eu_core): "doAnalyses: Too many iterations without
+  convergence", the noise analysis aborted and no figure was printed.
+- Cause: .noise solved its own operating point from the last point of the search, with CAL just
+  lowered, and failed within its iteration limit. `op` reaches the same point through dynamic gmin
+  stepping (note 4).
+- Fix: the deck runs `op` before `noise`, which then starts from that solution. Shown by noise at
+  tt, slow and fast (section 5 of the datasheet).
+
+## 26. make main failed on a clean clone
+- Seen: `make main` on a clean clone of cef6481 with an empty HOME: the rows of dacmain "not
+  measured ... layout of eu_core: there is no file build/layout/eu_core.gds", exit 2.
+- Cause: signoff/euptrim.toml names eu_core's GDS, so dacmain simulates the extraction, but the
+  target built only the Python packages and the controller.
+- Fix: main depends on layout too. Shown by the same command on a clean clone of the fix (README,
+  "Running it").
