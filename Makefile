@@ -73,11 +73,13 @@ crossings:
 ripple-phase: rtl layout
 	$(PYTHON) scripts/ripple_phase.py slow fast
 
-# the datasheet's curves (doc/curve_*.png) and its characteristics table, from tt runs; not in CI
+# the datasheet's curves (doc/curve_*.png) and its characteristics table, from tt runs; not in CI.
+# CURVES=noise,trim (say) draws those curves alone, from their own runs, and leaves the table.
 .PHONY: curves
+CURVES ?=
 curves: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/curves.py
+	$(PYTHON) scripts/curves.py $(if $(CURVES),--only $(CURVES))
 
 # the Verilog-A model (OpenVAF), loaded by the model bench; the model's 256-code INL and DNL at
 # each corner and its 200 draws, recorded in doc/model-linearity.md and doc/model-draws.md

@@ -46,6 +46,8 @@ OFFSET_LIMIT_MV = 1.5
 STEP_LIMIT_MV   = 0.6
 PSRR_LIMIT_DB   = 30.0
 PSRR_TONE_HZ    = 100e3
+NOISE_BAND_HZ   = (10.0, 1e6)
+NOISE_POINTS_HZ = (1e3, 100e3)
 DPI             = 90
 MAX_PNG_BYTES   = 80_000
 
@@ -55,6 +57,7 @@ RUNS = {
     "core":   [CORE_CONFIG, "coreloop", "rules", "--corner", "tt"],
     "curves": [CURVES, "loop_curve", "psrr_curve", "--corner", "tt"],
     "trimdc": [CONFIG, "trimdc", "--corner", "tt", "--samples", str(DRAWS)],
+    "noise":  [CONFIG, "noise", "--corner", "tt"],
 }
 
 
@@ -325,6 +328,41 @@ def plot_trim(out, doc):
     return save(fig, doc / "curve_trim.png", shown("typ"))
 
 
+#---- output noise density
+def plot_noise(out, doc):
+    d = run_dir(out, "noise", "noise", "tt")
+    f, w = read_wrdata(d / "noise_spectrum.txt", ["density"])
+    density = w["density"]
+    if f[0] > NOISE_BAND_HZ[0] * 1.001 or f[-1] < NOISE_BAND_HZ[1] * 0.999 or np.any(np.diff(f) <= 0):
+        raise MeasureError(f"{d}/noise_spectrum.txt does not sweep 10 Hz to 1 MHz upwards")
+    bench = printed(d, ["noise_1k_nv", "noise_100k_nv", "noise_uv", "noise_lsb"])
+    at = {}
+    for freq, key in zip(NOISE_POINTS_HZ, ("noise_1k_nv", "noise_100k_nv")):
+        at[freq] = 1e9 * float(np.exp(np.interp(np.log(freq), np.log(f), np.log(density))))
+        if abs(at[freq] - bench[key]) > 1e-3 * bench[key]:
+            raise MeasureError(f"{d}: {key} {at[freq]:.4g} here, {bench[key]:.4g} in the bench")
+    # trapezoids on 20 points a decade come within 1% of ngspice's own integral
+    total = float(np.sqrt(np.sum(0.5 * (density[1:] ** 2 + density[:-1] ** 2) * np.diff(f))))
+    if abs(1e6 * total - bench["noise_uv"]) > 0.01 * bench["noise_uv"]:
+        raise MeasureError(f"{d}: {1e6 * total:.4g} uV rms here, {bench['noise_uv']:.4g} in the bench")
+
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    ax.loglog(f, 1e9 * density, lw=1.0)
+    for freq in NOISE_POINTS_HZ:
+        ax.plot([freq], [at[freq]], "o", color="tab:red", ms=4)
+        ax.annotate(f"{at[freq]:.0f} nV/rtHz", (freq, at[freq]), textcoords="offset points",
+                    xytext=(6, 6), fontsize=8, color="tab:red")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise (nV/rtHz)")
+    ax.set_xlim(*NOISE_BAND_HZ)
+    ax.grid(True, which="both", lw=0.3)
+    ax.set_title(f"Output noise density at code 128, RUN, tt: {bench['noise_uv']:.1f} uV rms "
+                 f"({bench['noise_lsb']:.4f} LSB) over 10 Hz to 1 MHz", fontsize=9)
+    note(ax, "noise bench (.noise), extracted eu_core", top=True)
+    save(fig, doc / "curve_noise.png", shown("noise"))
+    return bench
+
+
 #---- characteristics table
 # parameter and conditions of each sign-off row; a row not listed takes its `about`
 ROWS = {
@@ -361,6 +399,14 @@ ROWS = {
     "pm_slow_hot":          ("phase margin, unity gain", "worst of six codes, 10 pF, 10 kOhm"),
     "ugf_slow_hot":         ("unity-gain frequency, least of six codes", "10 pF, 10 kOhm"),
     "ring_decay":           ("ring after a 20 uA, 3 ns kick into OUT", "codes 128 and 255"),
+    "noise":                ("output noise, rms, 10 Hz to 1 MHz", "code 128 in RUN, .noise"),
+    "drift":                ("offset drift after calibration", "trim word of 27 C, -40 and 105 C, "
+                             "nominal devices"),
+    "drift_mismatch":       ("offset drift after calibration", "trim word of 27 C, -40 and 105 C, "
+                             "20 draws"),
+    "rails":                ("buffer error next to the rails, |V(OUT) - V(VLAD)|",
+                             "codes 0 to 3 and 252 to 255 after calibration"),
+    "trim_monotonic":       ("trim steps the wrong way", "c = 0 to 63 at h = 0, and the half step"),
     "idd":                  ("VDD current after calibration", "code 128, load included"),
     "done":                 ("CLK edges from the release of RST_N to DONE", "nominal devices"),
     "trim_frozen":          ("changes of the trim word after DONE", "nominal devices"),
@@ -375,8 +421,9 @@ ROWS = {
 GROUPS = (
     ("Offset", "offset_"),
     ("Static accuracy", ("inl", "dnl", "function", "model_")),
-    ("Trim", "trim_s"),
+    ("Trim", ("trim_s", "trim_m")),
     ("Dynamic performance", ("settle", "psrr", "pm", "ugf", "ring")),
+    ("Noise, drift and the codes next to the rails", ("noise", "drift", "rails")),
     ("Supply current, calibration and logic", ("idd", "done", "trim_frozen", "lsup", "logic", "flow")),
 )
 ON_GDS = "layout/rules.py on the GDS"
@@ -585,10 +632,21 @@ def runs_table(out):
              "benches/, layout/, euptrim_meas/, signoff/ and rtl/ that differed from that commit.", "",
              "| run | command (with `-j 2 --out build/curves/RUN`) | commit | local changes | started "
              "| minutes |", "|---|---|---|---|---|---|"]
+    text = DATASHEET.read_text()
+    kept = {}
+    if RUNS_BEGIN in text and RUNS_END in text:
+        for line in text.split(RUNS_BEGIN, 1)[1].split(RUNS_END, 1)[0].splitlines():
+            cells = [c.strip() for c in line.split("|")[1:-1]]
+            if cells and cells[0] in RUNS:
+                kept[cells[0]] = line
     for name in RUNS:
         path = out / f"{name}.json"
         if not path.is_file():
-            raise MeasureError(f"{path}: no record of run {name}; run `make curves`")
+            # a run not made in this edition keeps its line, so its curve is of that run
+            if name not in kept:
+                raise MeasureError(f"{path}: no record of run {name}; run `make curves`")
+            lines.append(kept[name])
+            continue
         tree = json.loads(path.read_text())
         changed = ", ".join(c.split(maxsplit=1)[-1] for c in tree["changed"]) or "none"
         lines.append(f"| {name} | {shown(name)} | {tree['commit']} | {changed} | {tree['start']} "
@@ -653,21 +711,46 @@ def core_table(values):
     return lines
 
 
+# each curve and the run that it plots
+CURVE_RUNS = {"inl": "typ", "offset": "trimdc", "settle": "typ", "loop": "curves", "psrr": "curves",
+              "trim": "typ", "noise": "noise"}
+PLOTS = {"inl": plot_inl, "offset": plot_offset, "settle": plot_settle, "loop": plot_loop,
+         "psrr": plot_psrr, "trim": plot_trim, "noise": plot_noise}
+
+
 def main():
     parser = argparse.ArgumentParser(description="the datasheet's curves and characteristics table")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "curves", help="run folder")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="folder of the PNGs")
-    parser.add_argument("--runs", default=",".join(RUNS),
-                        help="the runs to make before plotting, with commas; 'none' plots only")
+    parser.add_argument("--runs", help="the runs to make before plotting, with commas; 'none' "
+                        "plots only; by default every run that the chosen curves need")
+    parser.add_argument("--only", help="the curves to draw, with commas (" + ",".join(CURVE_RUNS) +
+                        "); the characteristics table is then left as it is")
     args = parser.parse_args()
     out, doc = args.out.resolve(), args.doc.resolve()
     out.mkdir(parents=True, exist_ok=True)
 
-    chosen = [] if args.runs == "none" else args.runs.split(",")
+    curves = list(CURVE_RUNS) if args.only is None else args.only.split(",")
+    for name in curves:
+        if name not in CURVE_RUNS:
+            sys.exit(f"curves: no curve named {name}")
+    if args.runs is None:
+        chosen = list(RUNS) if args.only is None else sorted({CURVE_RUNS[c] for c in curves})
+    else:
+        chosen = [] if args.runs == "none" else args.runs.split(",")
     for name in chosen:
         if name not in RUNS:
             sys.exit(f"curves: no run named {name}")
         simulate(name, out)
+
+    if args.only is not None:
+        try:
+            for name in curves:
+                PLOTS[name](out, doc)
+            runs_table(out)
+        except MeasureError as exc:
+            sys.exit(f"curves: {exc}")
+        return 0
 
     try:
         plot_inl(out, doc)
@@ -676,6 +759,7 @@ def main():
         loop = plot_loop(out, doc)
         psrr = plot_psrr(out, doc)
         plot_trim(out, doc)
+        plot_noise(out, doc)
         more = extras(out, offset)
         characteristics(out, more)
         runs_table(out)

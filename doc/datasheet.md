@@ -218,6 +218,41 @@ Figures that no row holds, from the tt runs of section 7 (source E), are listed 
 | draws above 1.5 mV after calibration | 200 draws |  | 0 |  | draws | trimdc (run trimdc) |
 <!-- characteristics:end -->
 
+Noise, offset drift and the error at the codes next to the rails have rows since commit 2eb2fa9,
+after the sign-off run of the table above, so their figures are listed below from `signoff sim`
+runs of that commit's sources: `signoff sim signoff/euptrim.toml noise drift rails --corner
+tt,slow,fast --samples 0 -j 1`, `signoff sim signoff/euptrim.toml drift --corner tt --samples 20
+-j 2` and `signoff sim signoff/euptrim.toml trim --corner tt,slow,fast -j 2`. Every figure is from
+source E, and each row was met in those runs. The whole sign-off run has not been made on them yet.
+
+| parameter | conditions | tt | slow | fast | limit | unit | row (bench) | source |
+|---|---|---|---|---|---|---|---|---|
+| output noise, rms, 10 Hz to 1 MHz | code 128 in RUN after calibration, VREF noiseless | 0.00547 | 0.00464 | 0.00632 | 0.1 max (project) | LSB | noise (noise) | E |
+| output noise, rms, 10 Hz to 1 MHz | the same | 51.3 | 43.5 | 59.3 | | uV | noise_uv (noise) | E |
+| output noise density at 1 kHz | the same | 173 | 149 | 193 | | nV/rtHz | noise_1k_nv (noise) | E |
+| output noise density at 100 kHz | the same | 49.8 | 42.2 | 57.6 | | nV/rtHz | noise_100k_nv (noise) | E |
+| offset drift after calibration | trim word found at 27 C, read at -40 and 105 C, nominal devices | 0.400 | 0.273 | 0.673 | 5 max (project) | uV/C | drift (drift) | E |
+| offset drift after calibration | the same, 20 draws at tt: least, median, largest | 0.325, 0.920, 1.66 | | | 5 max (project) | uV/C | drift_mismatch (drift) | E |
+| buffer error next to the rails, worst of codes 0 to 3 and 252 to 255 | \|V(OUT) - V(VLAD)\| after calibration | 0.0571 | 0.0343 | 0.148 | 0.25 max (project) | LSB | rails (rails) | E |
+| output error at the same codes | \|V(OUT) - code x VREF/256\| after calibration | 0.0572 | 0.0343 | 0.149 | none | LSB | rails_abs_lsb (rails) | E |
+| trim steps the wrong way | c = 0 to 63 at h = 0 and the half step, at -40, 27 and 105 C | 0 | 0 | 0 | 0 max (project) | steps | trim_monotonic (trim) | E |
+
+The noise figure is a small-signal .noise of the DAC in RUN, where the calibration's comparator,
+switches and controller are idle, because ngspice's devices make no noise in a transient. The kit's
+rppd resistors do make thermal noise in .noise: one 2 um by 20 um unit of 2.62 kOhm gave
+6.59 nV/rtHz, which is sqrt(4kTR) at 27 C. The density falls with flicker noise up to about
+10 kHz and then flattens at 50 nV/rtHz at tt. By hand, the ladder's output resistance of one unit
+(27.4 kOhm) accounts for 21 nV/rtHz of that floor.
+
+The drift is the larger of |Vos(-40 C) - Vos(27 C)| / 67 K and |Vos(105 C) - Vos(27 C)| / 78 K,
+where Vos is V(OUT) - V(VLAD) at code 128 with the trim word that the search found at 27 C. The
+whole macro changes temperature together. On nominal devices the hot side sets it at every corner.
+
+At the rails the error is largest at code 0, where OUT keeps a floor of 0.54 mV (tt), 0.32 mV
+(slow) and 1.39 mV (fast) above the ladder. At codes 252 to 255 it is the same at all four codes
+(0.021 to 0.027 LSB), which points to the N pair's own offset, left untrimmed by the calibration,
+rather than to a loss of headroom.
+
 ## 6. Calibration timing
 
 The controller decides one trim bit at each rising CLK edge after a two-flop release of RST_N. The
@@ -270,6 +305,7 @@ benches/, layout/, euptrim_meas/, signoff/ and rtl/ that differed from that comm
 | core | `signoff sim signoff/eu_core.toml coreloop rules --corner tt` | b2c72aa | signoff/euptrim.toml, signoff/pending, benches/curves/, benches/model/, euptrim_meas/calib.py | 2026-12-25 14:02 UTC | 0.1 |
 | curves | `signoff sim benches/curves/curves.toml loop_curve psrr_curve --corner tt` | b2c72aa | signoff/euptrim.toml, signoff/pending, benches/curves/, benches/model/, euptrim_meas/calib.py | 2026-12-25 14:02 UTC | 0.1 |
 | trimdc | `signoff sim signoff/euptrim.toml trimdc --corner tt --samples 200` | b2c72aa | signoff/euptrim.toml, signoff/pending, benches/curves/, benches/model/, euptrim_meas/calib.py | 2026-12-25 14:02 UTC | 26.5 |
+| noise | `signoff sim signoff/euptrim.toml noise --corner tt` | 9243138 | none | 2026-12-25 18:46 UTC | 0.2 |
 <!-- runs:end -->
 
 ### 7.1 INL and DNL
@@ -352,6 +388,15 @@ pair, cascodes and output device) are placed from VDD at the top, the two 40 x 4
 capacitors in the middle with the output stage's damping RC to their right, and the NMOS rows and
 the trim row towards VSS at the bottom. The ports are labelled on metal at the top and bottom edges,
 and OUT on the right.
+
+### 7.8 Output noise
+
+![Output noise density at code 128, tt](curve_noise.png)
+
+Run noise, bench noise: .noise from VREF's source to OUT at code 128 in RUN after the calibration's
+search, 20 points a decade from 10 Hz to 1 MHz. The script checks the density at 1 kHz and
+100 kHz and its own integral of the curve against the bench's figures. The integrated noise is
+51.3 uV rms, 0.0055 LSB, against the project's 0.1 LSB.
 
 ## 8. Changes from the 90 nm original
 
