@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from euptrim_meas import waves                                              # noqa: E402
 from euptrim_meas.linearity import linearity                                # noqa: E402
+from euptrim_meas.noise import check_sweep, density_at, integrated          # noqa: E402
 from euptrim_meas.post import (SETTLE_DOWN, SETTLE_END, SETTLE_UP,          # noqa: E402
                                read_staircase)
 from euptrim_meas.stats import spread                                       # noqa: E402
@@ -332,25 +333,23 @@ def plot_trim(out, doc):
 def plot_noise(out, doc):
     d = run_dir(out, "noise", "noise", "tt")
     f, w = read_wrdata(d / "noise_spectrum.txt", ["density"])
-    density = w["density"]
-    if f[0] > NOISE_BAND_HZ[0] * 1.001 or f[-1] < NOISE_BAND_HZ[1] * 0.999 or np.any(np.diff(f) <= 0):
-        raise MeasureError(f"{d}/noise_spectrum.txt does not sweep 10 Hz to 1 MHz upwards")
+    freq, density = check_sweep(f, w["density"], NOISE_BAND_HZ)
     bench = printed(d, ["noise_1k_nv", "noise_100k_nv", "noise_uv", "noise_lsb"])
     at = {}
-    for freq, key in zip(NOISE_POINTS_HZ, ("noise_1k_nv", "noise_100k_nv")):
-        at[freq] = 1e9 * float(np.exp(np.interp(np.log(freq), np.log(f), np.log(density))))
-        if abs(at[freq] - bench[key]) > 1e-3 * bench[key]:
-            raise MeasureError(f"{d}: {key} {at[freq]:.4g} here, {bench[key]:.4g} in the bench")
+    for point, key in zip(NOISE_POINTS_HZ, ("noise_1k_nv", "noise_100k_nv")):
+        at[point] = 1e9 * density_at(freq, density, point)
+        if abs(at[point] - bench[key]) > 1e-3 * bench[key]:
+            raise MeasureError(f"{d}: {key} {at[point]:.4g} here, {bench[key]:.4g} in the bench")
     # trapezoids on 20 points a decade come within 1% of ngspice's own integral
-    total = float(np.sqrt(np.sum(0.5 * (density[1:] ** 2 + density[:-1] ** 2) * np.diff(f))))
+    total = integrated(freq, density)
     if abs(1e6 * total - bench["noise_uv"]) > 0.01 * bench["noise_uv"]:
         raise MeasureError(f"{d}: {1e6 * total:.4g} uV rms here, {bench['noise_uv']:.4g} in the bench")
 
     fig, ax = plt.subplots(figsize=(6.4, 3.4))
-    ax.loglog(f, 1e9 * density, lw=1.0)
-    for freq in NOISE_POINTS_HZ:
-        ax.plot([freq], [at[freq]], "o", color="tab:red", ms=4)
-        ax.annotate(f"{at[freq]:.0f} nV/rtHz", (freq, at[freq]), textcoords="offset points",
+    ax.loglog(freq, 1e9 * density, lw=1.0)
+    for point in NOISE_POINTS_HZ:
+        ax.plot([point], [at[point]], "o", color="tab:red", ms=4)
+        ax.annotate(f"{at[point]:.0f} nV/rtHz", (point, at[point]), textcoords="offset points",
                     xytext=(6, 6), fontsize=8, color="tab:red")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (nV/rtHz)")

@@ -157,7 +157,7 @@ Other targets are listed below.
 | `make model-linearity` | the model's 256-code INL and DNL at each corner, recorded in doc/model-linearity.md |
 | `make model-draws [CORNER=tt]` | 200 model draws with each source's sigma fitted to transistor draws, recorded in doc/model-draws.md |
 | `make flow` | the controller through the kit's ORFS flow; prints its slack and violations |
-| `make curves` | the datasheet's curves (doc/curve_*.png) and its characteristics table |
+| `make curves [CURVES=noise,trim]` | the datasheet's curves (doc/curve_*.png) and its characteristics table; with CURVES, the curves named alone |
 | `make benches` | regenerates generated bench inputs |
 
 While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENCH --corner tt`
