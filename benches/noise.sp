@@ -16,6 +16,7 @@ euptrim noise: output noise at code 128 in RUN after calibration, 10 Hz to 1 MHz
 .option sparse
 .control
 .include $ROOT/benches/common/sar_search.ctl
+
 *---- RUN at code 128
 * noise finds no operating point from scratch here, so it starts from the one of op
 alter vcal dc = 0
