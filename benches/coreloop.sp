@@ -30,6 +30,10 @@ rtb5 high tb5 200
 rh high h 200
 rhb low hb 200
 
+*---- RUN (CAL low)
+rcal low cal 200
+rcalb high calb 200
+
 *---- input
 * Fed through the ladder's own output resistance (R, 27.4 kOhm at tt), as in the DAC.
 vin vin_s 0 1.2
@@ -39,7 +43,7 @@ rin vin_s inp 27.4k
 xdiv vref vmid vtrim vsw 0 eu_middiv
 xbias ibias vbp vbpc vbnc itref vdd 0 eu_bias
 xcore inp inn out vsw vmid vtrim t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 h hb
-+ itref ibias vbp vbpc vbnc vdd 0 eu_core
++ cal calb itref ibias vbp vbpc vbnc vdd 0 eu_core
 
 *---- follower loop and load
 * Injected in series at INN, whose impedance is far above the driving OUT (Middlebrook).

@@ -32,7 +32,7 @@ xlad vref dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vlad v
 xdiv vref vmid vtrim vsw 0 eu_middiv
 xbias ibias vbp vbpc vbnc itref vdd 0 eu_bias
 xcore inp inn_op out vsw vmid vtrim th th th th th tn tn tn tn tn tn th th tn
-+ itref ibias vbp vbpc vbnc vdd 0 eu_core
++ cal calb itref ibias vbp vbpc vbnc vdd 0 eu_core
 xsw vlad vmid out inp inn_sw cal calb valid vdd 0 eu_calsw
 xcmp out vmid clkh q qb valid vdd 0 eu_comp
 vinj inn_op inn_sw dc 0 ac 1

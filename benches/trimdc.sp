@@ -19,8 +19,10 @@ euptrim trimdc: the calibration's search as DC operating points, then RUN at cod
 alter vcal dc = 0
 op
 let ocal = 1e3*abs(v(out) - v(xdut.vlad))
+let ocals = 1e3*(v(out) - v(xdut.vlad))
 let word = $k6*64 + $k5*32 + $k4*16 + $k3*8 + $k2*4 + $k1*2 + $k0
 echo "offset_cal_mv = $&ocal"
+echo "offset_cal_signed_mv = $&ocals"
 echo "trim_word = $&word"
 *---- balanced trim, untrimmed offset
 .include $ROOT/benches/common/balanced.ctl

@@ -2,7 +2,7 @@
 * eu_core.sp  buffer op-amp with its offset trim (drawn block)
 *==================================================================================================
 .subckt eu_core inp inn out vsw vmid vtrim t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 h hb
-+ itref ibias vbp vbpc vbnc vdd vss
++ cal calb itref ibias vbp vbpc vbnc vdd vss
 
 *---- op-amp
 xop inp inn out tl tr dump vsw vdd vss ibias vbp vbpc vbnc eu_opamp
@@ -10,7 +10,7 @@ xop inp inn out tl tr dump vsw vdd vss ibias vbp vbpc vbnc eu_opamp
 *---- trim networks
 * they sink their currents out of the folding nodes: out of tl lowers OUT, out of tr raises it
 xm2m irm t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 tl tr dump vdd vss eu_m2m
-xhs irh h hb tl tr dump vdd vss eu_halfstep
+xhs irh h hb cal calb tl tr dump vdd vss eu_halfstep
 
 *---- gm replica
 xtr vmid vtrim itref irm irh vdd vss eu_trimref

@@ -26,7 +26,7 @@ xdiv  vref  vmid vtrim vsw  vss   eu_middiv
 xbias ibias vbp  vbpc  vbnc itref vdd       vss eu_bias
 *---- buffer with its trim
 xcore inp inn out vsw vmid vtrim th0 th1 th2 th3 th4 th5 tn0 tn1 tn2 tn3 tn4 tn5 th6 tn6
-+ itref ibias vbp vbpc vbnc vdd vss eu_core
++ calh calbh itref ibias vbp vbpc vbnc vdd vss eu_core
 *---- calibration switches and comparator
 * the down-shifter inverts qb back to CMP = q
 xsw   vlad vmid out  inp inn       calh  calbh valid vdd     vss eu_calsw

@@ -33,7 +33,7 @@ BUS = {
     'vbpc': -7.0, 'na': -12.5, 'nb': -14.5, 'gp': 12.5, 'gn': 14.5, 'vdd': -17.0, 'vdd.r': 31.0,
     'vabp': 22.0, 'vabn': 29.5, 'd1': 33.0, 'dump': 35.0, 'vbnc': 36.5, 'irm': 38.0,
     'vmid': 40.0, 'vtrim': 42.0, 'itref': 44.0, 'out': 45.0, 'ibias': 49.0,
-    'vbp': -30.0, 'ptail': -39.7, 'vsw': -46.0, 'nsw': -48.0, 'xh': -64.35,
+    'vbp': -30.0, 'ptail': -39.7, 'vsw': -46.0, 'nsw': -48.0, 'xh': -64.35, 'xq': 7.03,
     'vss': -62.0, 'vss.r': 62.0, 'irm.rh': -6.78,
 }
 X_RIGHT = 65.5   # the right edge (the lowest rows' extent)
@@ -275,8 +275,36 @@ def well(cv, net, x1, y1, x2, y2, track_ys, psd=()):
 # ==================================================================================================
 # Rows. Each takes the y of its lowest edge and returns the y of its highest.
 
+def matched_row(cv, kind, w, l, x, y, pattern, a, b, source, yt, yg, tap=None):
+    """One finger a letter of pattern, left to right from x, between two dummies, 0.6 um apart.
+    a and b are the (drain, gate) of the A and B fingers, which share source. The dummies are tied
+    to source, or with tap to vss, their strips run down to the substrate tap at y = tap."""
+    fingers = []
+    for c in 'D' + pattern + 'D':
+        if c == 'D':
+            net = source if tap is None else 'vss'
+            m = Mos(cv, kind, w, l, 1, x, y, net, net, net)
+            m.gate()
+            m.gate_to_strip(0)
+            for i in (0, 1):
+                if tap is None:
+                    m.sd(i, yt[source])
+                else:
+                    m.down(i, tap)
+        else:
+            d, g = a if c == 'A' else b
+            m = Mos(cv, kind, w, l, 1, x, y, d, g, source)
+            m.gate(yg[g])
+            m.sd(0, yt[source])
+            m.sd(1, yt[d])
+        fingers.append(m)
+        x += m.len + 0.6
+    return fingers
+
+
 def row_low(cv, y0):
-    """The difference mirror xn1/xn2, the half step's four units and xrh, over a substrate tap."""
+    """The difference mirror xn1/xn2, the half step's four units, xrh and the quarter step's eight
+    units under a tap of their own, over a substrate tap."""
     tap_row(cv, -65.5, 65.5, y0)
 
     # -- half step: four 1u/71u units in series, stacked, every other one flipped so that the
@@ -310,6 +338,27 @@ def row_low(cv, y0):
     assert abs(xrm - BUS['irm.rh']) < 1e-6
     cv.via(xrm, ry + 1.0, 'irm', 'M1', 'M3')
     cv.bus_at['irm.rh'].append(ry + 1.0)
+
+    # -- quarter step: eight units stacked above xrh like the half step's, from vss at the top
+    # (their own tap, within LU.b's 20 um of every unit) down to xq at the right end of the lowest.
+    qy = [y0 + 26.0 - 1.8 * i for i in range(8)]
+    nets = [('q1', 'vss')] + [(f'q{i + 1}', f'q{i}') for i in range(1, 7)] + [('xq', 'q7')]
+    for i, (d, s) in enumerate(nets):
+        Mos(cv, 'n', 1, 71, 1, hx, qy[i], d, 'irh', s, flip=i % 2 == 0)
+    cv.box('GatPoly', hx + 0.34, qy[7] + 0.5, hx + 71.34, qy[0] + 0.5, 'irh')
+    for i in range(7):
+        x = xl if i % 2 == 0 else xr
+        cv.box('M1', x - 0.08, qy[i + 1], x + 0.08, qy[i] + 1, nets[i][0])
+    yq = qy[0] + 2.0
+    tap_row(cv, hx, xr + 0.5, yq, buses=False)
+    cv.track('vss', yq + 0.5, hx, xr + 0.5, bus='vss')
+    cv.box('M1', xr - 0.08, qy[0], xr + 0.08, yq + 0.5, 'vss')
+    assert abs(xr - BUS['xq']) < 1e-6
+    cv.via(xr, qy[7] + 0.5, 'xq', 'M1', 'M3')
+    cv.bus_at['xq'].append(qy[7] + 0.5)
+    # gate contact in the lowest gap, on xrh's irh riser
+    cv.via(gxc, qy[7] + 1.4, 'irh', 'GatPoly', 'M1')
+    cv.box('M1', gxc - 0.1, ry + 0.9, gxc + 0.1, qy[7] + 1.5, 'irh')
 
     # -- difference mirror: 12u/40u fingers turned like the M-2M units (XN_PATTERN), ptap columns
     # beside every pair of fingers (latch-up)
@@ -369,27 +418,30 @@ def unit_xs():
 
 
 def trim_straps(cv, ys, x_lo, x_hi):
-    """The M-2M's and the half step's steering outputs: one strap for tl (the raising switches,
-    xwl*), one for tr (the lowering ones, xwr*), each a straight Metal2 wire to its own bus."""
+    """The steering outputs of the M-2M and the half and quarter steps: one strap for tl (the
+    raising switches, xwl*), one for tr (the lowering ones, xwr*), and dump, each a straight Metal2
+    wire to its own bus."""
     cv.track('tl', ys + Y_TL, x_lo, x_hi, bus='tl')
     cv.track('tr', ys + Y_TR, x_lo, x_hi, bus='tr')
     cv.track('dump', ys + Y_DUMP, x_lo, x_hi, bus='dump')
 
 
-def switch(cv, x, ysw, d, g, s, gate_side):
+def switch(cv, x, ysw, d, g, s, gate_side, lift=0.0):
     """A 1u/0.45u steering switch turned like the units (source at the bottom) with its gate
-    contact on one side (gate_side -1: left, +1: right) and a via up to Metal3 there."""
-    m = Mos(cv, 'n', 1, 0.45, 1, x, ysw, d, g, s, rot=1)
-    yg0, yg1 = ysw + 0.34, ysw + 0.79
+    contact on one side (gate_side -1: left, +1: right) and a via up to Metal3 there; lift raises
+    the device, but not its drain's strap, above the switch row's base ysw."""
+    y = ysw + lift
+    m = Mos(cv, 'n', 1, 0.45, 1, x, y, d, g, s, rot=1)
+    yg0, yg1 = y + 0.34, y + 0.79
     gx = x - 0.5 if gate_side < 0 else x + 1.5
     cv.box('GatPoly', min(gx - 0.25, x), yg0, max(gx + 0.25, x + 1), yg1, g)
-    cv.via(gx, ysw + 0.565, g, 'GatPoly', 'M1')
-    cv.box('M1', gx - 0.1, ysw + 0.485, gx + 0.1, ysw + 1.405, g)
-    cv.via(gx, ysw + 1.3, g, 'M1', 'M3')
+    cv.via(gx, y + 0.565, g, 'GatPoly', 'M1')
+    cv.box('M1', gx - 0.1, y + 0.485, gx + 0.1, y + 1.405, g)
+    cv.via(gx, y + 1.3, g, 'M1', 'M3')
     yd = {'tl': Y_TL, 'tr': Y_TR, 'dump': Y_DUMP}[d]
-    cv.box('M1', x + 0.4, ysw + 0.9, x + 0.6, ysw + yd + 0.145, d)
+    cv.box('M1', x + 0.4, y + 0.9, x + 0.6, ysw + yd + 0.145, d)
     cv.via(x + 0.5, ysw + yd, d, rot=1)
-    return m, gx, ysw + 1.3
+    return m, gx, y + 1.3
 
 
 def row_trim(cv, y0, gate_columns):
@@ -484,7 +536,16 @@ def row_trim(cv, y0, gate_columns):
     cv.box('M1', xs['xd1'], ysw + 0.05, xs['xd3'] + 1, ysw + 0.25, 'xh')
     cv.via(xs['xd1'] + 1.6, ysw + 0.15, 'xh')
     cv.track('xh', ysw + 0.15, BUS['xh'], xs['xd1'] + 1.6, bus='xh')
-    trim_straps(cv, ysw, xs['xd1'] + 0.3, xs['xu5'] + 3.7)
+    # quarter step: above the series units, lifted clear of their taller active area
+    qs = [('xs0', 'tl', 'calb'), ('xs1', 'dump', 'cal'), ('xs2', 'tr', 'vss')]
+    lift = 0.25
+    for name, d, g in qs:
+        _, gx, yg = switch(cv, xs[name], ysw, d, g, 'xq', -1, lift)
+        gate_columns.append((gx, yg, g))
+    cv.box('M1', xs['xs0'], ysw + lift + 0.05, xs['xs2'] + 1, ysw + lift + 0.25, 'xq')
+    cv.via(xs['xs0'] + 1.6, ysw + lift + 0.15, 'xq')
+    cv.track('xq', ysw + lift + 0.15, BUS['xq'], xs['xs0'] + 1.6, bus='xq')
+    trim_straps(cv, ysw, xs['xd1'] + 0.3, xs['xs2'] + 0.7)
     yv = ysw + 4.0
     cv.track('vdd', yv, xs['xut'] - 0.5, BUS['vdd'], bus='vdd')
     cv.vw('M3', xs['xut'] - 0.5, ysw + 1.3, yv, 'vdd')
@@ -501,23 +562,8 @@ def row_npair(cv, y0):
     yt = {k: y + v for k, v in dict(ntail=0.6, pr=1.2, nsw=1.2, vabn=1.2, pl=1.8, vdd=1.8,
                                       vabp=2.4, dump=0.6).items()}
     yg = {k: y + v for k, v in dict(inp=12.2, inn=12.8, nsw=12.2, ibias=12.2, vbnc=12.8).items()}
-    x = -24.54
-    pair = []
-    for k, c in enumerate('D' + N_PATTERN + 'D'):
-        if c == 'D':
-            m = Mos(cv, 'n', 11, 7, 1, x, y, 'vss', 'vss', 'vss')
-            m.gate()
-            m.gate_to_strip(0)
-            m.down(0, y0 - 0.5)
-            m.down(1, y0 - 0.5)
-        else:
-            d, g = ('pr', 'inp') if c == 'A' else ('pl', 'inn')
-            m = Mos(cv, 'n', 11, 7, 1, x, y, d, g, 'ntail')
-            m.gate(yg[g])
-            m.sd(0, yt['ntail'])
-            m.sd(1, yt[d])
-        pair.append(m)
-        x += 7.68 + 0.6
+    pair = matched_row(cv, 'n', 11, 7, -24.54, y, N_PATTERN, ('pr', 'inp'), ('pl', 'inn'), 'ntail', yt, yg,
+                       tap=y0 - 0.5)
     cv.track('inp', yg['inp'], pair[1].x, pair[-2].right, bus='inp')
     cv.track('inn', yg['inn'], pair[1].x, pair[-2].right, bus='inn')
     cv.track('pr', yt['pr'], pair[1].x, pair[-2].right, bus='pr')
@@ -733,40 +779,9 @@ def row_pairs(cv, y0):
     yt = {k: y + v for k, v in dict(ptail=1.0, tr=1.6, tl=2.2, itref=1.0, d1=1.6, irm=2.2).items()}
     yg = {k: y + v for k, v in dict(inp=11.2, inn=11.8, vmid=11.2, vtrim=11.8).items()}
     ytop = y + 12.6
-    x = -26.1
-    fingers = []
-    for c in 'D' + P_PATTERN + 'D':
-        if c == 'D':
-            m = Mos(cv, 'p', 10, 4, 1, x, y, 'ptail', 'ptail', 'ptail')
-            m.gate()
-            m.gate_to_strip(0)
-            m.sd(0, yt['ptail'])
-            m.sd(1, yt['ptail'])
-        else:
-            d, g = ('tr', 'inp') if c == 'A' else ('tl', 'inn')
-            m = Mos(cv, 'p', 10, 4, 1, x, y, d, g, 'ptail')
-            m.gate(yg[g])
-            m.sd(0, yt['ptail'])
-            m.sd(1, yt[d])
-        fingers.append(m)
-        x += 4.68 + 0.6
-    xr = 32.94
-    rep = []
-    for c in 'D' + R_PATTERN + 'D':
-        if c == 'D':
-            m = Mos(cv, 'p', R_FINGER_W, 4, 1, xr, y, 'itref', 'itref', 'itref')
-            m.gate()
-            m.gate_to_strip(0)
-            m.sd(0, yt['itref'])
-            m.sd(1, yt['itref'])
-        else:
-            d, g = ('d1', 'vmid') if c == 'A' else ('irm', 'vtrim')
-            m = Mos(cv, 'p', R_FINGER_W, 4, 1, xr, y, d, g, 'itref')
-            m.gate(yg[g])
-            m.sd(0, yt['itref'])
-            m.sd(1, yt[d])
-        rep.append(m)
-        xr += 4.68 + 0.6
+    fingers = matched_row(cv, 'p', 10, 4, -26.1, y, P_PATTERN, ('tr', 'inp'), ('tl', 'inn'), 'ptail', yt, yg)
+    rep = matched_row(cv, 'p', R_FINGER_W, 4, 32.94, y, R_PATTERN, ('d1', 'vmid'), ('irm', 'vtrim'), 'itref',
+                      yt, yg)
     yw1 = ytop + 1.62
     well(cv, 'ptail', -28.22, y0, 28.22, yw1, [yt['ptail']],
          [(-26.1 - 0.45, y - 0.45, fingers[-1].right + 0.45, y + 10.7)])

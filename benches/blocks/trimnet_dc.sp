@@ -13,7 +13,7 @@ itref vdd itref 10u
 ritref vdd itref 10meg
 xref vmid vtrim itref irm irh vdd 0 eu_trimref
 xm2m irm b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 tl tr dump vdd 0 eu_m2m
-xhs irh h hb tl tr dump vdd 0 eu_halfstep
+xhs irh h hb cal calb tl tr dump vdd 0 eu_halfstep
 * folding nodes and dump: bench sources through 1 kOhm (the op-amp's job); dump may be offset by doff
 vtl vtls 0 {vterm}
 rtl vtls tl 1k
@@ -50,6 +50,11 @@ vh hs 0 0
 rh hs h 200
 vhb hbs 0 {vdd}
 rhb hbs hb 200
+* quarter step to dump (CAL) until its own measure at the end
+vcal cals 0 {vdd}
+rcal cals cal 200
+vcalb calbs 0 0
+rcalb calbs calb 200
 * gm_p: one side of the op-amp's P pair alone (40u/4u, bulk on source, gate 1.2 V, drain 0.5 V),
 * first from a 20 uA source, then with its source held at that voltage and the gate moved +-0.5 mV
 igm vdd sg 20u
@@ -157,6 +162,11 @@ let itlb = -i(vtl)
 let itrb = -i(vtr)
 let idump = -i(vdm)
 let iub = (itlb - itrb)
+* ---- quarter step into tl (RUN), at the balanced code
+alter vcal dc = 0
+alter vcalb dc = $vddv
+op
+let iqb = (-i(vtl)) - (-i(vtr))
 * figures
 let iu = ($id63h - $id0) / 127
 let i_u_na = iu * 1e9
@@ -176,6 +186,7 @@ let dnl_min_lsb = $smin / (2*iu) - 1
 let span_neg_mv = (iub - $id0) / $gm * 1000
 let span_pos_mv = ($id63h - iub) / $gm * 1000
 let half_mv = ($id63h - $id63) / $gm * 1000
+let quarter_mv = (iqb - iub) / $gm * 1000
 let idump_c31h1_na = idump * 1e9
 let v_gate_line = $irm0
 echo "gm_p_us = $&gm_p_us"
@@ -196,6 +207,7 @@ echo "dnl_min_lsb = $&dnl_min_lsb"
 echo "span_neg_mv = $&span_neg_mv"
 echo "span_pos_mv = $&span_pos_mv"
 echo "half_mv = $&half_mv"
+echo "quarter_mv = $&quarter_mv"
 echo "v_gate_line = $&v_gate_line"
 .endc
 .end

@@ -223,3 +223,23 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   `make model-linearity` (doc/model-linearity.md): model.err_lsb 0.041, 0.033 and 0.129 LSB at tt,
   slow and fast, extracted core; the 0.129 at fast falls at code 0, where the buffer keeps a floor
   of 0.3-1.4 mV into its load that the model leaves out.
+
+## 17. The calibrated offset was one-sided
+- Seen: trimdc at tt, 20 fixed-seed draws, extracted eu_core, commit cef6481 (with the signed
+  figure added to its deck): every signed calibrated offset positive, mean +0.138 mV, largest
+  0.226 mV.
+- Cause: the search keeps a bit while OUT is above VMID and decides the half step last, so it ends
+  with the trim short of the offset by less than s/2. The residual lies in [0, s/2) and its mean is
+  near s/4 (about 0.12 mV).
+- Fix: eu_halfstep carries a quarter step, Iu/2 from eight series units of the half step's size. It
+  goes to dump while CAL is high, so the search does not see it, and to tl (lowering OUT) once CAL
+  falls, driven by the VDD-level CAL pair that eu_calsw takes. A step left on in CAL as well would
+  be cancelled by the search with the rest of the offset. trimdc, extracted eu_core, 20 draws:
+  mean -0.001, +0.026 and -0.002 mV and largest 0.118, 0.140 and 0.125 mV at tt, slow and fast
+  (rows offset_cal_mean and offset_cal_centred, `signoff sim` at each corner). dacmain at tt,
+  nominal devices, extracted: offset_cal_mv 0.048 (0.165 in the CI run of 8d8b4af). The untrimmed
+  offset's sigma over the 20 draws at tt moved from 1.016 to 1.192 mV with the eleven new devices,
+  so the draws are probably not the same set as before.
+- Planted fault quarter_step_on_in_cal (the CAL-side switch on the tl strap in the layout script
+  and the schematic alike): trimdc at tt, extracted, 20 draws, mean +0.104 mV, largest 0.232 mV, so
+  both rows fail.
