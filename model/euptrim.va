@@ -3,7 +3,7 @@
 //==================================================================================================
 // Continuous-time only (no cross, timer or transition): every figure is an operating point.
 //   V(LAD)  = v_lad0 + VREF sum_k d_k G_k
-//   I_trim  = I_u (sum_k b_k W_k 2^k - 31.5 + h W_h / 2)
+//   I_trim  = I_u (sum_k b_k W_k 2^k - 31.5 + h W_h / 2 + (1 - cal) W_q / 4)
 //   Vos(v)  = (gm_P(v) Vos_P + gm_N(v) Vos_N + dI_fold - 2 I_trim) / (gm_P(v) + gm_N(v))
 //   V(OUT)  = A0 / (1 + A0) (V(LAD) + Vos(V(LAD))) + k_dd (VDD - VDD0) - R_out I_load / (1 + A0)
 // In CAL both inputs sit at VMID and OUT swings open-loop about VMID by A0 Vos(VMID).
@@ -52,6 +52,7 @@ module euptrim(vdd, vss, vref, d0, d1, d2, d3, d4, d5, d6, d7,
     parameter real w4      = 1.0;
     parameter real w5      = 1.0;
     parameter real w_h     = 1.0;                   // half step, in I_u / 2
+    parameter real w_q     = 1.0;                   // quarter step, RUN only, in I_u / 4
 
     parameter real v_logic = 0.6;                   // threshold of D, T and CAL, V
 
@@ -91,7 +92,8 @@ module euptrim(vdd, vss, vref, d0, d1, d2, d3, d4, d5, d6, d7,
         i_trim = i_u * (      w0 * bit(V(t0, vss), v_logic) +  2.0 * w1 * bit(V(t1, vss), v_logic)
                         + 4.0 * w2 * bit(V(t2, vss), v_logic) +  8.0 * w3 * bit(V(t3, vss), v_logic)
                         + 16.0 * w4 * bit(V(t4, vss), v_logic) + 32.0 * w5 * bit(V(t5, vss), v_logic)
-                        - 31.5 + 0.5 * w_h * bit(V(t6, vss), v_logic));
+                        - 31.5 + 0.5 * w_h * bit(V(t6, vss), v_logic)
+                        + 0.25 * w_q * (1.0 - bit(V(cal, vss), v_logic)));
 
         //---- offset through the hand-over
         vin = (V(cal, vss) > v_logic) ? vmid : vlad;

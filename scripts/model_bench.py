@@ -219,8 +219,11 @@ def fit(rec, vdd0):
     for k in range(6):
         p[f"w{k}"] = steps[k] / (p["i_u"] * 2 ** k)
     p["w_h"] = steps[6] / (p["i_u"] / 2)
+    # No pin moves the quarter step alone in RUN, so it takes the half step's weight: its eight
+    # series units are the half step's four, twice over.
+    p["w_q"] = p["w_h"]
     i_trim = p["i_u"] * (sum(word[k] * p[f"w{k}"] * 2 ** k for k in range(6)) - 31.5
-                         + word[6] * p["w_h"] / 2)
+                         + word[6] * p["w_h"] / 2 + p["w_q"] / 4)
 
     #---- offsets: the P pair's own from its fingers; dI_fold and Vos_N from both ranges
     r = pt[P_HIGH]
