@@ -162,11 +162,6 @@ let itlb = -i(vtl)
 let itrb = -i(vtr)
 let idump = -i(vdm)
 let iub = (itlb - itrb)
-* ---- quarter step into tl (RUN), at the balanced code
-alter vcal dc = 0
-alter vcalb dc = $vddv
-op
-let iqb = (-i(vtl)) - (-i(vtr))
 * figures
 let iu = ($id63h - $id0) / 127
 let i_u_na = iu * 1e9
@@ -186,7 +181,6 @@ let dnl_min_lsb = $smin / (2*iu) - 1
 let span_neg_mv = (iub - $id0) / $gm * 1000
 let span_pos_mv = ($id63h - iub) / $gm * 1000
 let half_mv = ($id63h - $id63) / $gm * 1000
-let quarter_mv = (iqb - iub) / $gm * 1000
 let idump_c31h1_na = idump * 1e9
 let v_gate_line = $irm0
 echo "gm_p_us = $&gm_p_us"
@@ -207,7 +201,13 @@ echo "dnl_min_lsb = $&dnl_min_lsb"
 echo "span_neg_mv = $&span_neg_mv"
 echo "span_pos_mv = $&span_pos_mv"
 echo "half_mv = $&half_mv"
-echo "quarter_mv = $&quarter_mv"
 echo "v_gate_line = $&v_gate_line"
+* ---- quarter step into tl (RUN), at the balanced code
+set iubv = $&iub
+alter vcal dc = 0
+alter vcalb dc = $vddv
+op
+let quarter_mv = ((-i(vtl)) - (-i(vtr)) - $iubv) / $gm * 1000
+echo "quarter_mv = $&quarter_mv"
 .endc
 .end
