@@ -230,7 +230,27 @@ are on the extracted core unless they say otherwise.
   slow and fast, extracted core; the 0.129 at fast falls at code 0, where the buffer keeps a floor
   of 0.3-1.4 mV into its load that the model leaves out.
 
-## 24. rppd printed over a thousand vmax warnings in an inl draw at fast
+## 17. The calibrated offset was one-sided
+- Seen: trimdc at tt, 20 fixed-seed draws, extracted eu_core, commit cef6481 (with the signed
+  figure added to its deck): every signed calibrated offset positive, mean +0.138 mV, largest
+  0.226 mV.
+- Cause: the search keeps a bit while OUT is above VMID and decides the half step last, so it ends
+  with the trim short of the offset by less than s/2. The residual lies in [0, s/2) and its mean is
+  near s/4 (about 0.12 mV).
+- Fix: eu_halfstep carries a quarter step, Iu/2 from eight series units of the half step's size. It
+  goes to dump while CAL is high, so the search does not see it, and to tl (lowering OUT) once CAL
+  falls, driven by the VDD-level CAL pair that eu_calsw takes. A step left on in CAL as well would
+  be cancelled by the search with the rest of the offset. trimdc, extracted eu_core, 20 draws:
+  mean -0.001, +0.026 and -0.002 mV and largest 0.118, 0.140 and 0.125 mV at tt, slow and fast
+  (rows offset_cal_mean and offset_cal_centred, `signoff sim` at each corner). dacmain at tt,
+  nominal devices, extracted: offset_cal_mv 0.048 (0.165 in the CI run of 8d8b4af). The untrimmed
+  offset's sigma over the 20 draws at tt moved from 1.016 to 1.192 mV with the eleven new devices,
+  so the draws are probably not the same set as before.
+- Planted fault quarter_step_on_in_cal (the CAL-side switch on the tl strap in the layout script
+  and the schematic alike): trimdc at tt, extracted, 20 draws, mean +0.104 mV, largest 0.232 mV, so
+  both rows fail.
+
+## 18. rppd printed over a thousand vmax warnings in an inl draw at fast
 - Seen: inl at fast on mismatch draw 1 (`signoff sim signoff/euptrim.toml inl --corner fast
   --samples 2 -j 1`, extracted eu_core, commit cef6481): 1392 lines 'V(i1,c) voltage is greater than
   specified by vmax' (or V(i2,c)) in run.log, and 130 on draw 2. They name 128 rppd instances: the
@@ -247,7 +267,7 @@ are on the extracted core unless they say otherwise.
 - Fix: none in the circuit. The lines record trial iterates that Newton threw away, and they can
   be read past wherever the analysis went on to converge.
 
-## 25. The noise bench found no operating point
+## 19. The noise bench found no operating point
 - Seen: noise at tt, first cut (extracted eu_core): "doAnalyses: Too many iterations without
   convergence", the noise analysis aborted and no figure was printed.
 - Cause: .noise solved its own operating point from the last point of the search, with CAL just
@@ -256,7 +276,7 @@ are on the extracted core unless they say otherwise.
 - Fix: the deck runs `op` before `noise`, which then starts from that solution. Shown by noise at
   tt, slow and fast (section 5 of the datasheet).
 
-## 26. make main failed on a clean clone
+## 20. make main failed on a clean clone
 - Seen: `make main` on a clean clone of cef6481 with an empty HOME: the rows of dacmain "not
   measured ... layout of eu_core: there is no file build/layout/eu_core.gds", exit 2.
 - Cause: signoff/euptrim.toml names eu_core's GDS, so dacmain simulates the extraction, but the
