@@ -5,8 +5,9 @@ SG13G2 (sg13_hv devices, VDD 3.0-3.6 V, -40 to 105 C) with a rail-to-rail unity-
 trims its own input offset at every power-up. During calibration the buffer runs open loop with both
 inputs on a mid-scale divider of the reference; a StrongARM comparator reads its output against the
 same voltage, and a seven-step successive-approximation controller sets a 6-bit M-2M trim current
-and a half step into the op-amp's folding nodes. The trim step follows the input pair's gm through
-a replica, so it holds over process and temperature. Output 0-2.4 V (VREF 2.4 V, 1 LSB 9.375 mV)
+and a half step into the op-amp's folding nodes. Once calibration ends, a quarter step moves the
+residual from [0, s/2) to [-s/4, s/4), so it is centred on zero. The trim step s follows the input
+pair's gm through a replica, so it holds over process and temperature. Output 0-2.4 V (VREF 2.4 V, 1 LSB 9.375 mV)
 into 10 pF and 10 kOhm; offset after calibration 1.5 mV or less.
 
 Every analog block is a hand-written transistor schematic, and the controller is synthesisable
@@ -38,7 +39,7 @@ The layout picture is written by `make layout-png`.
   VREF --> eu_middiv --> VMID (VREF/2), VTRIM (VMID - VREF/120), VSW (91/120 VREF) 10 pF || 10 kOhm
   IBIAS 10 uA --> eu_bias --> op-amp biases, replica tail
   eu_trimref: replica of the P input pair at VMID against VTRIM --> reference of eu_m2m, eu_halfstep
-  eu_core (the block to be drawn) = eu_opamp + eu_m2m + eu_halfstep + eu_trimref
+  eu_core (the drawn block) = eu_opamp + eu_m2m + eu_halfstep + eu_trimref
 ```
 
 Calibration (CAL = 1 from RST_N until DONE): S2 ties INP to VMID; while the comparator has not
@@ -46,7 +47,7 @@ decided, S4 ties INN to VMID and the op-amp integrates its residual offset open 
 decided (valid), S3 closes the follower so that the next trial starts from VMID. Seven rising CLK
 edges after a two-flop release decide b5..b0 and the half step; DONE rises at the 9th edge and the
 trim word is frozen until the next reset. Run (DONE = 1): S1 and S3 make a unity-gain follower of
-the ladder.
+the ladder, and the quarter step, held on the dump node while CAL is high, lowers OUT by s/4.
 
 ## Results
 

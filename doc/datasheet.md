@@ -14,8 +14,10 @@ The buffer trims its own input offset at every power-up. While RST_N is low and 
 the buffer is cut off from the ladder and both op-amp inputs sit on VMID, a mid-scale divider of the
 reference. The op-amp then runs open loop and integrates its own offset, a StrongARM comparator
 reads the output against the same VMID, and a seven-step successive-approximation controller sets a
-6-bit M-2M trim current and a half step into the op-amp's folding nodes. The trim step follows the
-input pair's gm through a replica of that pair, so it holds over process and temperature.
+6-bit M-2M trim current and a half step into the op-amp's folding nodes. The search leaves the
+residual between 0 and half a step, so a quarter step, held on a dump node while CAL is high, lowers
+OUT by a quarter step once calibration ends and centres the residual on zero. The trim step follows
+the input pair's gm through a replica of that pair, so it holds over process and temperature.
 Calibration takes nine cycles of a 20 kHz clock, after which the trim word is frozen until the next
 reset. The offset after calibration is at most 0.24 mV over every corner and draw of the sign-off,
 against the specification's 1.5 mV.
@@ -267,7 +269,9 @@ sequence is listed below, counted in rising CLK edges after RST_N rises.
 | after 9 | TRIM frozen; only RST_N starts a new calibration |
 
 Each bit is kept when the comparator reads OUT > VMID (the trim is still short of the offset) and
-cleared otherwise, so the residual ends between 0 and half a trim step. At 20 kHz the calibration
+cleared otherwise, so the search leaves the residual between 0 and half a trim step. When CAL falls,
+the quarter step moves from the dump node to the lowering branch and centres it between -s/4 and
+s/4. At 20 kHz the calibration
 ends within 450 us of the release of RST_N. Each CLK period holds the phases below.
 
 | phase | CLK | switches | action |
@@ -410,7 +414,7 @@ reasons are listed below, with the article's section or table in parentheses.
 | offset detector | a simple inverter reads the op-amp output against VDD/2 (3.2) | a StrongARM comparator reads OUT against VMID, the voltage on both op-amp inputs | an inverter's threshold moves with process, temperature and supply; one VMID on the inputs and the comparator cancels the divider's error, and the comparator's own offset is divided by the integration gain of about 470 |
 | calibration reference | VDD/2 | VMID = VREF/2 from a divider of the reference | the offset is trimmed at mid-scale in the reference's terms, and a supply that carries ripple does not move it |
 | control logic | a serial counter (3.2), with a SAR compared in (Tab. 1) | a 7-step SAR in synthesisable SystemVerilog, DONE at the 9th CLK edge | a fixed calibration time of 450 us at 20 kHz against up to 64 counter steps; the SAR also gave the lowest spread after trimming in Tab. 1 |
-| mean-offset correction | a second converting network of one order lower keeps a 1 LSB correction current in one side after trimming (3.3) | eu_halfstep, one unit current decided as the SAR's last bit | the half step is part of the search, so the residual ends between 0 and half a step, at the cost of one unit and one clock |
+| mean-offset correction | a second converting network of one order lower keeps a 1 LSB correction current in one side after trimming (3.3) | eu_halfstep, one unit current decided as the SAR's last bit, and a half unit applied in RUN alone | the half step is part of the search, so the residual ends between 0 and half a step, at the cost of one unit and one clock; the quarter step, on the dump node during the search, then centres it between -s/4 and s/4 (a step that were on during the search would be cancelled by it) |
 | trim step over temperature | an M-2M network, evaluated at 25 C only (3.1, 4) | the M-2M reference comes from eu_trimref, a replica of the P input pair at VMID against VTRIM, so the step is 3 dV / 128 = 0.469 mV | the hv PMOS mobility moves gm_p by about 1.5 : 1 from -40 to 105 C, which would push a fixed step out of the 0.381 to 0.6 mV window that the 12 mV span and the 0.6 mV step need |
 | trial sequence | the trim is stepped until the output differs from the reference (3.3) | each trial integrates from VMID, and once the comparator has decided, S3 closes the follower and S4 opens until the next edge | the open-loop op-amp does not settle, so a trial that began at the rail left by the last one would misread a residual of a few mV |
 | op-amp | rail-to-rail input, folded cascode, push-pull inverter output with common-mode feedback (3.1) | complementary pairs with a current switch at VSW = 91/120 VREF, folded-cascode summing circuit, floating class-AB output, cascoded Miller compensation, a series RC on the output PMOS gate | the current switch keeps the N pair under 1% of the tail at VMID, so the trim found there holds for every code below the hand-over; the class-AB stage sets a defined quiescent current; the RC damps the output stage's local loop, which rang at about 80 MHz and oscillated with the extracted core (doc/design-notes.md, note 11) |
