@@ -58,17 +58,18 @@ xmp4 gp vbpc pr pr sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 *---- folding mirror
 * Low-voltage cascode mirror, 60 uA a side, gate at the left cascode's drain. Its current error,
 * through gm_p, was the main part of the untrimmed offset (about 3 of 4.2 mV rms at 60/3). 4 fingers
-* of 12u/8u a side (W/L 6), drawn ABBA ABBA: Vov about 0.33 V halves gm/I against W/L 20 and the area
-* doubles, for about 1.3 mV. A larger gate area puts the mirror pole at nb too near the UGF (phase
-* margin 46 degrees at 80/8 with 30 x 30 um compensation). Vdsat 0.33 V below tl, tr at 0.45-0.55 V.
-xmn1a tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmn1b tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmn1c tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmn1d tl nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmn2a tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmn2b tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmn2c tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmn2d tr nb vss vss sg13_hv_nmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* of 9u/6u a side (W/L 6), drawn ABBA ABBA: Vov about 0.33 V halves gm/I against W/L 20. The gate
+* area at nb sets the pole that bounds the phase margin at fast, so it is kept at 216 um^2 a side:
+* 12u/8u fingers (384 um^2) left 8 degrees less, and the smaller area raises this mirror's share of
+* the untrimmed offset by 1.33 times (about 1.7 mV from 1.3). Vdsat 0.33 V below tl, tr at 0.45-0.55 V.
+xmn1a tl nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn1b tl nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn1c tl nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn1d tl nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn2a tr nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn2b tr nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn2c tr nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmn2d tr nb vss vss sg13_hv_nmos w=9u l=6u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 *---- NMOS cascodes
 * gate at vbnc, holding tl and tr at about 0.5 V; 40u/1u like the PMOS cascodes, for the pole
@@ -88,26 +89,29 @@ xmabn gp vabn gn vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 *---- class-AB bias
 * Translinear loops vdd - Vsg(mpo) - Vsg(mabp) = vabp and Vgs(mno) + Vgs(mabn) = vabn set the output's
-* rest current at 5 times the 10 uA of the replica stacks (1/5 of mpo and mno, 1/2 of mabp and mabn).
-xmsn   vabn vbp   vdd  vdd sg13_hv_pmos w=20u l=2u   as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-xmabnr vabn vabn  nabn vss sg13_hv_nmos w=2u  l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* rest current at 5 times the 20 uA of the replica stacks: xmpor and xmnor are 1/5 of mpo and mno,
+* xmabpr and xmabnr equal mabp and mabn at their 20 uA. A stack current that moves without the
+* device it copies leaves the loop unbalanced by a Vgs, and the rest current then follows Vth.
+xmsn   vabn vbp   vdd  vdd sg13_hv_pmos w=40u l=2u   as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmabnr vabn vabn  nabn vss sg13_hv_nmos w=4u  l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xmnor  nabn nabn  vss  vss sg13_hv_nmos w=2u  l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xmsp   vabp ibias vss  vss sg13_hv_nmos w=16u l=4u   as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmabpr vabp vabp  nabp vdd sg13_hv_pmos w=4u  l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmsp   vabp ibias vss  vss sg13_hv_nmos w=32u l=4u   as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xmabpr vabp vabp  nabp vdd sg13_hv_pmos w=8u  l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmpor  nabp nabp  vdd  vdd sg13_hv_pmos w=4u  l=0.5u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 *---- output stage
-* 40-50 uA at rest (vcm 1.2 V, no load; 70-90 uA with the N pair on). MPO W/L 20/0.5 sources 280 uA
-* into 10 kOhm at 2.4 V with vdd 3.0 V, and is narrow enough that gp stays 0.24 V below pr at rest
-* (ff, 105 C), keeping mp4 saturated.
+* 93-109 uA at rest (code 128, no load; the loop bench's irest_ua at slow and fast). MPO W/L 20/0.5
+* sources 280 uA into 10 kOhm at 2.4 V with vdd 3.0 V, and is narrow enough that gp stays below pr
+* by more than mp4's Vdsat at rest.
 xmpo out gp vdd vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmno out gn vss vss sg13_hv_nmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 *---- Miller compensation
-* Cascoded (indirect), out to the folding nodes: UGF = gm / (2 pi (cm1 + cm2)). 40 x 40 um each
-* (2.4 pF in all) for a UGF of about 3.2 MHz: 36 x 36 um left 58 degrees at fast with this mirror.
-xcm1 out pr cap_cmim w=40u l=40u
-xcm2 out tr cap_cmim w=40u l=40u
+* Cascoded (indirect), out to the folding nodes: UGF = gm / (2 pi (cm1 + cm2)). 33 x 33 um each
+* (1.63 pF, 3.27 pF in all) for at least 3 MHz at slow and 105 C; the phase margin at fast, lowest
+* in the hand-over where the total gm peaks, bounds them from below.
+xcm1 out pr cap_cmim w=33u l=33u
+xcm2 out tr cap_cmim w=33u l=33u
 
 *---- gate damping of the output PMOS
 * out -> xcm1 -> pr -> xmp4 -> gp -> xmpo is a local loop that the main loop's compensation leaves

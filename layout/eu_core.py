@@ -536,10 +536,10 @@ def row_npair(cv, y0):
     cv.track('nsw', yg['nsw'], mnsd.x, mnt.right, bus='nsw')
     # right: xmnor, xmabnr (the vabn replica stack), xmnd, xmnds (dump), xmsp (vabp)
     mnor = Mos(cv, 'n', 2, 1, 1, 25.34, y, 'nabn', 'nabn', 'vss')
-    mabnr = Mos(cv, 'n', 2, 1, 1, 27.82, y, 'vabn', 'vabn', 'nabn')
+    mabnr = Mos(cv, 'n', 4, 1, 1, 27.82, y, 'vabn', 'vabn', 'nabn')
     mnd = Mos(cv, 'n', 5, 1, 1, 30.3, y, 'vdd', 'vbnc', 'dump')
     mnds = Mos(cv, 'n', 8, 4, 1, 32.78, y, 'dump', 'ibias', 'vss')
-    msp = Mos(cv, 'n', 16, 4, 2, 38.26, y, 'vabp', 'ibias', 'vss')
+    msp = Mos(cv, 'n', 32, 4, 4, 38.26, y, 'vabp', 'ibias', 'vss')
     for m in (mnor, mabnr):
         m.gate()
         m.gate_to_strip(1)
@@ -554,14 +554,14 @@ def row_npair(cv, y0):
     mnds.down(0, y0 - 0.5)
     mnds.sd(1, yt['dump'])
     msp.gate(yg['ibias'])
-    msp.down(0, y0 - 0.5)
-    msp.down(2, y0 - 0.5)
-    msp.sd(1, yt['vabp'])
+    for i in (0, 2, 4):
+        msp.down(i, y0 - 0.5)
+    msp.sd_all('vabp', yt['vabp'])
     cv.track('dump', yt['dump'], mnd.sx(0), mnds.sx(1), bus='dump')
     cv.track('vdd', yt['vdd'], mnd.sx(1), mnd.sx(1), bus='vdd.r')
-    cv.track('vabp', yt['vabp'], msp.sx(1), msp.sx(1), bus='vabp')
+    cv.track('vabp', yt['vabp'], msp.sx(1), msp.sx(3), bus='vabp')
     cv.track('vbnc', yg['vbnc'], mnd.gx(0), mnd.gx(0), bus='vbnc')
-    cv.track('ibias', yg['ibias'], mnds.gx(0), msp.gx(1), bus='ibias')
+    cv.track('ibias', yg['ibias'], mnds.gx(0), msp.gx(2), bus='ibias')
     return y + 13.0
 
 
@@ -573,16 +573,16 @@ def row_mirror(cv, y0):
     y = y0 + 1.8
     yt = {k: y + v for k, v in dict(tl=1.2, tr=1.8, nb=2.4, gn=2.4, na=3.0, gp=3.0, out=3.6).items()}
     yg = {k: y + v for k, v in dict(nb=13.2, vbnc=13.8, vabn=14.4, gn=15.0).items()}
-    x = -36.82
+    x = -28.82
     fing = []
     for c in MN_PATTERN:
         d = 'tl' if c == 'A' else 'tr'
-        m = Mos(cv, 'n', 12, 8, 1, x, y, d, 'nb', 'vss')
+        m = Mos(cv, 'n', 9, 6, 1, x, y, d, 'nb', 'vss')
         m.gate(yg['nb'])
         m.down(0, yt0)
         m.sd(1, yt[d])
         fing.append(m)
-        x += 8.68 + 0.6
+        x += 6.68 + 0.6
     cv.track('nb', yg['nb'], fing[0].x, fing[-1].right, bus='nb')
     mn3 = Mos(cv, 'n', 40, 1, 4, -43.44, y, 'nb', 'vbnc', 'tl')
     mn4 = Mos(cv, 'n', 40, 1, 4, 37.62, y, 'gn', 'vbnc', 'tr')
@@ -614,18 +614,19 @@ def row_mirror(cv, y0):
 
 
 def row_caps(cv, y0):
-    """xcm1 (out, pr) and xcm2 (out, tr): 40 x 40 um MIM side by side, top plates joined across the
-    middle and brought out to the right to the out bus; bottom plates by equal Metal4 wires."""
+    """xcm1 (out, pr) and xcm2 (out, tr): 33 x 33 um MIM side by side, top plates joined across the
+    middle and brought out to the right to the out bus; bottom plates by equal Metal4 wires. The
+    row keeps the height of 40 um capacitors, which the snubber's MIM beside them needs."""
     yc = y0 + 3.0
-    c = pcell('cmim', w='40u', l='40u')
-    cv.inst(c, -42.0, yc)
+    c = pcell('cmim', w='33u', l='33u')
+    cv.inst(c, -35.0, yc)
     cv.inst(c, 2.0, yc)
-    cv.box('TM1', -3.0, yc + 18.0, 3.0, yc + 22.0, 'out')
-    cv.box('TM1', 41.0, yc + 19.0, BUS['out'] + 0.82, yc + 21.0, 'out')
-    cv.via(BUS['out'], yc + 20.0, 'out', 'M3', 'TM1')
-    cv.bus_at['out'].append(yc + 20.0)
-    cv.hw('M4', yc + 20.0, BUS['out'] - 0.15, X_RIGHT, 'out')   # the out pin, at the right edge
-    cv.text('M4T', X_RIGHT - 0.2, yc + 20.0, 'out')
+    cv.box('TM1', -3.0, yc + 14.5, 3.0, yc + 18.5, 'out')
+    cv.box('TM1', 34.0, yc + 15.5, BUS['out'] + 0.82, yc + 17.5, 'out')
+    cv.via(BUS['out'], yc + 16.5, 'out', 'M3', 'TM1')
+    cv.bus_at['out'].append(yc + 16.5)
+    cv.hw('M4', yc + 16.5, BUS['out'] - 0.15, X_RIGHT, 'out')   # the out pin, at the right edge
+    cv.text('M4T', X_RIGHT - 0.2, yc + 16.5, 'out')
     # bottom plates: a Metal5 tongue down out of each plate, then Metal4 to the bus
     yb = y0 + 1.0
     for xp, bus in ((-2.5, 'pr'), (10.0, 'tr')):
@@ -682,7 +683,7 @@ def row_casc(cv, y0):
     mfp = Mos(cv, 'p', 8, 1, 1, -17.76, y, 'nb', 'vabp', 'na', flip=True)
     mabp = Mos(cv, 'p', 8, 1, 1, 16.08, y, 'gn', 'vabp', 'gp')
     mpo = Mos(cv, 'p', 20, 0.5, 2, 18.56, y, 'out', 'gp', 'vdd')
-    mabpr = Mos(cv, 'p', 4, 1, 1, 21.42, y, 'vabp', 'vabp', 'nabp')
+    mabpr = Mos(cv, 'p', 8, 1, 1, 21.42, y, 'vabp', 'vabp', 'nabp')
     mpor = Mos(cv, 'p', 4, 0.5, 1, 23.9, y, 'nabp', 'nabp', 'vdd')
     for m in (mp3, mp4):
         m.gate(yg['vbpc'])
@@ -805,7 +806,7 @@ def row_top(cv, y0):
     ntap(cv, 'vdd', -0.5, y, 0.5, y + 50)
     cv.via(0, yt['vdd'], 'vdd', rot=1)
     mpt = Mos(cv, 'p', 80, 2, 4, -36.24, y, 'ptail', 'vbp', 'vdd')
-    msn = Mos(cv, 'p', 20, 2, 1, 26.42, y, 'vabn', 'vbp', 'vdd')
+    msn = Mos(cv, 'p', 40, 2, 1, 26.42, y, 'vabn', 'vbp', 'vdd')
     msw = Mos(cv, 'p', 160, 2, 4, -52.9, y, 'nsw', 'vsw', 'ptail')
     for m in (mpt, msn, msw):
         m.gate(yg[m.g])

@@ -68,7 +68,7 @@ CENTROID_GROUPS = [
     ("p_pair",         "pmos", 10.0, 4.0, ("gate", ("inp", "inn"))),
     ("replica_pair",   "pmos", None, 4.0, ("gate", ("vmid", "vtrim"))),
     ("n_pair",         "nmos", 11.0, 7.0, ("gate", ("inp", "inn"))),
-    ("folding_mirror", "nmos", 12.0, 8.0, ("drain", None)),
+    ("folding_mirror", "nmos",  9.0, 6.0, ("drain", None)),
     ("top_sources",    "pmos", 50.0, 5.0, ("drain", None)),
 ]
 

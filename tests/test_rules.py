@@ -277,7 +277,7 @@ def core(p_pattern=P_PATTERN, mirror_pattern="DABBAABBAD", replica=("AB", 10)):
     pair_row(drawing, p_pattern, "pmos", 10, 4, 0, ("inp", "inn"))
     pair_row(drawing, replica[0], "pmos", replica[1], 4, 30, ("vmid", "vtrim"))
     pair_row(drawing, "ABBA", "nmos", 11, 7, 60, ("inp", "inn"))
-    mirror_row(drawing, mirror_pattern, "nmos", 12, 8, 90, "vss")
+    mirror_row(drawing, mirror_pattern, "nmos", 9, 6, 90, "vss")
     mirror_row(drawing, "ABBAABBA", "pmos", 50, 5, 130, "vdd", ("pl", "pr"))
     tie(drawing, -5, 55, -4, 115)
     return drawing
@@ -305,7 +305,7 @@ def test_centroids_exchanged_fingers():
 
 def test_centroids_exchanged_mirror_fingers():
     figures = centroids(core(mirror_pattern="DBABAABBAD"))
-    assert figures["centroid_folding_mirror_um"] == pytest.approx(pitch(8) / 2, abs=1e-3)
+    assert figures["centroid_folding_mirror_um"] == pytest.approx(pitch(6) / 2, abs=1e-3)
     assert figures["centroid_p_pair_um"] == pytest.approx(0, abs=1e-3)
 
 
@@ -349,9 +349,9 @@ xs1 pl vbp vdd vdd sg13_hv_pmos w=50u l=5u m=4
 xs2 pr vbp vdd vdd sg13_hv_pmos w=50u l=5u m=4
 .ends eu_core
 .subckt mirror vss g a b
-xa a g vss vss sg13_hv_nmos w=12u l=8u m=4
-xb b g vss vss sg13_hv_nmos w=48u l=8u ng=4
-xc vss vss vss vss sg13_hv_nmos w=12u l=8u
+xa a g vss vss sg13_hv_nmos w=9u l=6u m=4
+xb b g vss vss sg13_hv_nmos w=36u l=6u ng=4
+xc vss vss vss vss sg13_hv_nmos w=9u l=6u
 .ends mirror
 """
 
