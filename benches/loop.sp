@@ -3,65 +3,150 @@ euptrim loop: the buffer's unity-gain loop gain by voltage injection in the S3 p
 * loop.sp  loop gain by voltage injection
 *==================================================================================================
 * The loop is opened for AC only, by a series source between eu_calsw's INN terminal and the
-* op-amp's input, where S3's on-resistance looking back is far below the op-amp's input impedance.
-* The bench therefore builds the macro from its blocks as ip/euptrim.sp does, with level shifters only
-* where a pin needs them. The codes are 16, 128, 240 and those nearest VSW - 0.15 V, VSW and
-* VSW + 0.15 V (the hand-over), VSW measured first.
+* op-amp's, where S3's on-resistance looking back is far below the op-amp's input impedance.
+* cl is the load capacitance, in parallel with 10 kOhm.
+.param cl=10p
 .include $ROOT/benches/common/supplies.inc
 .include $ROOT/benches/common/code_dc.inc
-* trim at the balanced code (c = 31: t5 low, h high), RUN (CAL = 0, CMPCLK = 0): DVDD-level pins
-* through 200 Ohm into eu_lsup, as the macro drives them (one shifter serves the bits that are alike)
-vtrs trs 0 {dvdd}
-rtrs trs tin 200
-xlst tin th tn dvdd vdd 0 eu_lsup
-vcals cals 0 0
-rcals cals calin 200
-xlscal calin cal calb dvdd vdd 0 eu_lsup
-vcks cks 0 0
-rcks cks ckin 200
-xlsclk ckin clkh clkbh dvdd vdd 0 eu_lsup
-xlsd0 d0 dh0 dn0 dvdd vdd 0 eu_lsup
-xlsd1 d1 dh1 dn1 dvdd vdd 0 eu_lsup
-xlsd2 d2 dh2 dn2 dvdd vdd 0 eu_lsup
-xlsd3 d3 dh3 dn3 dvdd vdd 0 eu_lsup
-xlsd4 d4 dh4 dn4 dvdd vdd 0 eu_lsup
-xlsd5 d5 dh5 dn5 dvdd vdd 0 eu_lsup
-xlsd6 d6 dh6 dn6 dvdd vdd 0 eu_lsup
-xlsd7 d7 dh7 dn7 dvdd vdd 0 eu_lsup
-xlad vref dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vlad vdd 0 eu_ladder
-xdiv vref vmid vtrim vsw 0 eu_middiv
-xbias ibias vbp vbpc vbnc itref vdd 0 eu_bias
-xcore inp inn_op out vsw vmid vtrim th th th th th tn tn tn tn tn tn th th tn
-+ itref ibias vbp vbpc vbnc vdd 0 eu_core
-xsw vlad vmid out inp inn_sw cal calb valid vdd 0 eu_calsw
-xcmp out vmid clkh q qb valid vdd 0 eu_comp
+.include $ROOT/benches/common/trim_dc.inc
+
+*---- RUN (CAL and CMPCLK low)
+vcal cal_s 0 0
+rcal cal_s cal 200
+vcck cck_s 0 0
+rcck cck_s cmpclk 200
+
+*---- the macro, opened at INN
+xmac vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
++ inn_op inn_sw inp vlad vmid q qb euptrim_blocks
 vinj inn_op inn_sw dc 0 ac 1
-cl out 0 10p
-rl out 0 10k
+cl   out 0 {cl}
+rl   out 0 10k
+.nodeset v(q)=0 v(qb)={vdd}
+.include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
+
+*---- inner nets of the op-amp
+* A net is xop.gp in eu_core's schematic and xop_gp once extracted. The name that the netlist under
+* test lacks is a lone node on 1 TOhm at exactly 0 V, so the sum of the two reads the one there.
+rgp1 xmac.xcore.xop.gp    0 1e12
+rgp2 xmac.xcore.xop_gp    0 1e12
+rgn1 xmac.xcore.xop.gn    0 1e12
+rgn2 xmac.xcore.xop_gn    0 1e12
+rsw1 xmac.xcore.xop.nsw   0 1e12
+rsw2 xmac.xcore.xop_nsw   0 1e12
+rpt1 xmac.xcore.xop.ptail 0 1e12
+rpt2 xmac.xcore.xop_ptail 0 1e12
+bgp  cgp  0 v = v(xmac.xcore.xop.gp) + v(xmac.xcore.xop_gp)
+bgn  cgn  0 v = v(xmac.xcore.xop.gn) + v(xmac.xcore.xop_gn)
+bsw  csw  0 v = v(xmac.xcore.xop.nsw) + v(xmac.xcore.xop_nsw)
+bpt  cpt  0 v = v(xmac.xcore.xop.ptail) + v(xmac.xcore.xop_ptail)
+bvdd cvdd 0 v = v(vdd)
+bout cout 0 v = v(out)
+bvbp cvbp 0 v = v(xmac.vbp)
+
+*---- bench copies of xmno, xmpo, xmnsd and xmpt
+* Each sees its original's terminal voltages from the sources above and loads no net of the macro;
+* its drain current, in the series source, is its original's. Sizes as in ip/eu_opamp.sp.
+vmno cout rno 0
+xmno rno  cgn 0    0    sg13_hv_nmos w=10u l=1u
+vmpo cout rpo 0
+xmpo rpo  cgp cvdd cvdd sg13_hv_pmos w=20u l=0.5u
+vmsd csw  rsd 0
+xmsd rsd  csw 0    0    sg13_hv_nmos w=20u l=2u
+vmpt cpt  rpt 0
+xmpt rpt  cvbp cvdd cvdd sg13_hv_pmos w=80u l=2u
+
 .control
 set numdgt=10
-op
-let dv = v(dvdd)
-set hi = "$&dv"
-let vs = v(vsw)
-let vr = v(vref)
-set vsv = "$&vs"
-set vrv = "$&vr"
+* An operating point that gmin and source stepping miss falls back to a transient one. Its default
+* (100 ns steps for 10 us) failed at slow and codes 208-240; 10 ns steps for 100 us settle OUT to
+* within 0.03 mV of VLAD there.
+optran 1 1 1 10n 100u 0
+.include $ROOT/benches/common/balanced.ctl
 setplot const
-* the six codes: 16, 128, 240 and the hand-over
-let codes = vector(6)
-let codes[0] = 16
-let codes[1] = 128
-let codes[2] = 240
-let codes[3] = floor(256*($vsv - 0.15)/$vrv + 0.5)
-let codes[4] = floor(256*$vsv/$vrv + 0.5)
-let codes[5] = floor(256*($vsv + 0.15)/$vrv + 0.5)
+
+*---- output stage's rest current: code 128, the 10 kOhm lifted
+alter rl = 1e12
+op
+let irest = i(vmno)*1e6
+let irest_p = -i(vmpo)*1e6
+echo "irest_ua = $&irest"
+echo "irest_p_ua = $&irest_p"
+alter rl = 10k
+setplot const
+
+*---- the hand-over, by operating points every 2 codes
+* It runs from the last even code where the N pair carries under 1% of the tail to the first where
+* it carries over 99%. The scan stops there: above it, at slow and cold, operating points stepped
+* from the last one fell back to transient ones, and one failed.
+let first = 0
+let last = 0
+let code = 120
+while code le 254
+  let x7 = (floor(code/128) % 2)*$hi
+  let x6 = (floor(code/64) % 2)*$hi
+  let x5 = (floor(code/32) % 2)*$hi
+  let x4 = (floor(code/16) % 2)*$hi
+  let x3 = (floor(code/8) % 2)*$hi
+  let x2 = (floor(code/4) % 2)*$hi
+  let x1 = (floor(code/2) % 2)*$hi
+  let x0 = (code % 2)*$hi
+  alter vd7 dc = $&x7
+  alter vd6 dc = $&x6
+  alter vd5 dc = $&x5
+  alter vd4 dc = $&x4
+  alter vd3 dc = $&x3
+  alter vd2 dc = $&x2
+  alter vd1 dc = $&x1
+  alter vd0 dc = $&x0
+  op
+  let share = -i(vmsd)/i(vmpt)
+  set sharev = "$&share"
+  setplot const
+  if $sharev lt 0.01
+    let first = code
+  end
+  if $sharev gt 0.99
+    let last = code
+    break
+  end
+  let code = code + 2
+end
+if last eq 0
+  echo "Error: the N pair carries under 99% of the tail at code 254"
+end
+if first eq 0
+  echo "Error: the N pair carries over 1% of the tail at code 120"
+end
+echo "handover_first = $&first"
+echo "handover_last = $&last"
+
+*---- codes 2, 4, 8, 16, 128, 240, 252 and the hand-over's, in ascending order
+let ncodes = 0
+let codes = vector(128)
+let code = 2
+while code le 252
+  let fixed = (code eq 2) + (code eq 4) + (code eq 8) + (code eq 16) + (code eq 128) + (code eq 240) + (code eq 252)
+  let inside = (code ge first) * (code le last)
+  if fixed + inside gt 0
+    let codes[ncodes] = code
+    let ncodes = ncodes + 1
+  end
+  let code = code + 2
+end
+
+*---- loop gain at each code
+* Below code 16 (OUT under 150 mV) xmno leaves saturation and the output stage's gain falls, so the
+* loop gain there is the output stage's and not the op-amp's gm over Cc: those codes give their own
+* ugf_rail_hz and a0_rail_db, and ugf_hz and a0_db are the least from code 16 up.
 let pm_min = 1000
 let ugf_min = 1e12
 let a0_min = 1000
+let ugf_rail_min = 1e12
+let a0_rail_min = 1000
 let i = 0
-while i lt 6
+while i lt ncodes
   let code = codes[i]
   let x7 = (floor(code/128) % 2)*$hi
   let x6 = (floor(code/64) % 2)*$hi
@@ -91,20 +176,34 @@ while i lt 6
   set pmv = "$&pm"
   set ugfv = "$&ugf"
   set a0v = "$&a0"
+  set codev = "$&code"
   setplot const
+  echo "code $codev: pm $pmv deg, ugf $ugfv Hz, a0 $a0v dB"
   if $pmv lt pm_min
     let pm_min = $pmv
   end
-  if $ugfv lt ugf_min
-    let ugf_min = $ugfv
-  end
-  if $a0v lt a0_min
-    let a0_min = $a0v
+  if $codev ge 16
+    if $ugfv lt ugf_min
+      let ugf_min = $ugfv
+    end
+    if $a0v lt a0_min
+      let a0_min = $a0v
+    end
+  else
+    if $ugfv lt ugf_rail_min
+      let ugf_rail_min = $ugfv
+    end
+    if $a0v lt a0_rail_min
+      let a0_rail_min = $a0v
+    end
   end
   let i = i + 1
 end
+
 echo "pm_deg = $&pm_min"
 echo "ugf_hz = $&ugf_min"
 echo "a0_db = $&a0_min"
+echo "ugf_rail_hz = $&ugf_rail_min"
+echo "a0_rail_db = $&a0_rail_min"
 .endc
 .end

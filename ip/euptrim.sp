@@ -2,6 +2,19 @@
 * euptrim.sp  analog macro of the DAC, instances only
 *==================================================================================================
 .subckt euptrim vdd vss dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
+* inn joins the op-amp's INN and S3/S4's side of it, which the loop benches open apart
+xblocks vdd vss dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
++ inn inn inp vlad vmid q qb euptrim_blocks
+.ends euptrim
+
+*==================================================================================================
+* every block of the macro, with the op-amp's INN (inn) and eu_calsw's INN (inn_sw) apart
+*==================================================================================================
+* inp, vlad, vmid, q and qb are ports only so that they keep their names in euptrim, where the
+* benches probe them.
+.subckt euptrim_blocks vdd vss dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal
++ cmpclk cmp out inn inn_sw inp vlad vmid q qb
+
 *---- level shifters, DVDD to VDD
 xlsd0  d0     dh0  dn0   dvdd vdd vss eu_lsup
 xlsd1  d1     dh1  dn1   dvdd vdd vss eu_lsup
@@ -20,18 +33,21 @@ xlst5  t5     th5  tn5   dvdd vdd vss eu_lsup
 xlst6  t6     th6  tn6   dvdd vdd vss eu_lsup
 xlscal cal    calh calbh dvdd vdd vss eu_lsup
 xlsclk cmpclk clkh clkbh dvdd vdd vss eu_lsup
+
 *---- ladder, divider, bias
 xlad  vref  dh0  dh1   dh2  dh3   dh4       dh5 dh6     dh7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vlad vdd vss eu_ladder
 xdiv  vref  vmid vtrim vsw  vss   eu_middiv
 xbias ibias vbp  vbpc  vbnc itref vdd       vss eu_bias
+
 *---- buffer with its trim
-xcore inp inn out vsw vmid vtrim th0 th1 th2 th3 th4 th5 tn0 tn1 tn2 tn3 tn4 tn5 th6 tn6
-+ itref ibias vbp vbpc vbnc vdd vss eu_core
+xcore inp inn out vsw vmid vtrim th0 th1 th2 th3 th4 th5 tn0 tn1 tn2 tn3 tn4 tn5 th6 tn6 itref ibias vbp vbpc vbnc vdd vss eu_core
+
 *---- calibration switches and comparator
 * the down-shifter inverts qb back to CMP = q
-xsw   vlad vmid out  inp inn       calh  calbh valid vdd     vss eu_calsw
+xsw   vlad vmid out  inp inn_sw    calh  calbh valid vdd     vss eu_calsw
 xcmp  out  vmid clkh q   qb        valid vdd   vss   eu_comp
 xlsdn qb   cmp  dvdd vss eu_lsdown
+
 *---- wire loads between blocks
 xcw1  vlad  vss cparasitic c=20f
 xcw2  vmid  vss cparasitic c=40f
@@ -48,4 +64,4 @@ xcw12 itref vss cparasitic c=10f
 xcw13 calh  vss cparasitic c=15f
 xcw14 calbh vss cparasitic c=15f
 xcw15 clkh  vss cparasitic c=10f
-.ends euptrim
+.ends euptrim_blocks

@@ -85,7 +85,7 @@ def pairs_ctl(netlist):
         side = [(p, m) for p, d, g, s, m in devices if g == gate and m.endswith(kind) and d != s]
         if len(side) < 2:
             raise BenchError(f"input pair side {name}: {len(side)} fingers found on {gate}")
-        refs = [f"@n.xdut.xcore.{'.'.join(p)}.n{m}" for p, m in side]
+        refs = [f"@n.xdut.xblocks.xcore.{'.'.join(p)}.n{m}" for p, m in side]
         lines.append(f"let g{name} = " + " + ".join(f"{r}[gm]" for r in refs))
         lines.append(f"let i{name} = " + " + ".join(f"abs({r}[ids])" for r in refs))
     return "\n".join(lines) + "\n"

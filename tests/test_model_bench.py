@@ -47,7 +47,7 @@ def test_pairs_found_on_each_side(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
     ctl = mb.pairs_ctl(path)
-    assert ctl.count("@n.xdut.xcore.xop.xpa") == 4        # gm and ids of two fingers
+    assert ctl.count("@n.xdut.xblocks.xcore.xop.xpa") == 4        # gm and ids of two fingers
     assert "let gnb = " in ctl and "xnb2" in ctl
 
 

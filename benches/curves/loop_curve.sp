@@ -6,44 +6,27 @@ euptrim loop_curve: the buffer's loop gain against frequency at four codes, RUN
 * written out as tables: loop_CODE holds |T| in dB and the phase of T in degrees.
 .include $ROOT/benches/common/supplies.inc
 .include $ROOT/benches/common/code_dc.inc
+.include $ROOT/benches/common/trim_dc.inc
 
-*---- trim balanced, RUN (CAL = 0, CMPCLK = 0)
-vtrs   trs   0      {dvdd}
-rtrs   trs   tin    200
-xlst   tin   th     tn     dvdd vdd 0 eu_lsup
-vcals  cals  0      0
-rcals  cals  calin  200
-xlscal calin cal    calb   dvdd vdd 0 eu_lsup
-vcks   cks   0      0
-rcks   cks   ckin   200
-xlsclk ckin  clkh   clkbh  dvdd vdd 0 eu_lsup
+*---- RUN (CAL and CMPCLK low)
+vcal cal_s 0 0
+rcal cal_s cal 200
+vcck cck_s 0 0
+rcck cck_s cmpclk 200
 
-*---- the macro's blocks, the loop opened at INN
-xlsd0  d0    dh0    dn0    dvdd vdd 0 eu_lsup
-xlsd1  d1    dh1    dn1    dvdd vdd 0 eu_lsup
-xlsd2  d2    dh2    dn2    dvdd vdd 0 eu_lsup
-xlsd3  d3    dh3    dn3    dvdd vdd 0 eu_lsup
-xlsd4  d4    dh4    dn4    dvdd vdd 0 eu_lsup
-xlsd5  d5    dh5    dn5    dvdd vdd 0 eu_lsup
-xlsd6  d6    dh6    dn6    dvdd vdd 0 eu_lsup
-xlsd7  d7    dh7    dn7    dvdd vdd 0 eu_lsup
-xlad   vref  dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vlad vdd 0 eu_ladder
-xdiv   vref  vmid   vtrim  vsw  0   eu_middiv
-xbias  ibias vbp    vbpc   vbnc itref vdd 0 eu_bias
-xcore  inp   inn_op out vsw vmid vtrim th th th th th tn tn tn tn tn tn th th tn
-+      itref ibias  vbp vbpc vbnc vdd 0 eu_core
-xsw    vlad  vmid   out    inp  inn_sw cal calb valid vdd 0 eu_calsw
-xcmp   out   vmid   clkh   q    qb   valid vdd 0 eu_comp
-vinj   inn_op inn_sw dc 0 ac 1
-cl     out   0      10p
-rl     out   0      10k
+*---- the macro, opened at INN
+xmac vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
++ inn_op inn_sw inp vlad vmid q qb euptrim_blocks
+vinj inn_op inn_sw dc 0 ac 1
+cl   out 0 10p
+rl   out 0 10k
+.nodeset v(q)=0 v(qb)={vdd}
+.include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp
 
 .control
 set numdgt=10
-op
-let dv = v(dvdd)
-set hi = "$&dv"
+.include $ROOT/benches/common/balanced.ctl
 setplot const
 
 foreach code 16 128 192 240

@@ -199,10 +199,31 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
 - Attempt 2: 33 x 33 um. UGF 3.29 MHz at slow and 105 C, phase margin 50.5 degrees at fast (missed).
 - Attempt 3: 33 x 33 um with the class-AB bias stacks at 16 uA (xmsn 32u, xmsp 25.6u) to raise the
   output pole: UGF 3.18 MHz at slow and 105 C, phase margin 51.7 degrees at fast (missed).
-- Status: open, best figure 2.36 MHz with the drawn 40 x 40 um capacitors (2.84 MHz with 36 x 36
-  um at a phase margin too near the limit for extraction). Meeting both needs a gm that tracks
-  temperature (a constant-gm bias in place of the mirrored IBIAS) or a much faster output stage; it
-  stays in signoff/pending.
+- Attempts 4 to 6 ran on the schematic with a scratch copy of the new loop bench (codes 4, 16, 128,
+  176, 184, 192 and 240, not committed) at fast and at slow with 105 C, one change at a time to
+  ip/eu_opamp.sp of 07edf3a. On that deck the drawn design gave 63.8 degrees at fast, worst in the
+  hand-over (code 184), and 55.5 degrees with 34 x 34 um capacitors, where the UGF at slow and
+  105 C is 3.11 MHz (code 16).
+- Attempt 4: 34 x 34 um with the output's rest current doubled together with the class-AB stacks
+  that set it (xmsn 40u and xmsp 32u for 20 uA, xmabnr and xmabpr doubled so that they stay at the
+  floating pair's current density): rest current 109.7 uA at fast (54.6 before), phase margin
+  55.7 degrees at fast. The output pole does not bound the margin with 10 pF, and with 50 pF the
+  margin fell to 43.5 degrees in the hand-over.
+- Attempt 5: the folding mirror's fingers 9u/6u (from 12u/8u: the same W/L, 0.56 times the gate area
+  at nb). With 34 x 34 um, 63.5 degrees at fast (from 55.5): the mirror's pole was the bound. With
+  33 x 33 um, 62.0 degrees at fast and 3.28 MHz at slow and 105 C, but 44.3 degrees at fast with
+  50 pF at code 4, below the 45 of pm_50pf.
+- Attempt 6: 33 x 33 um with the mirror of attempt 5 and the rest current of attempt 4. Schematic:
+  63.0 degrees at fast, 3.18 MHz at slow and 105 C, 48.6 degrees at fast with 50 pF, idd 382 uA
+  at tt (dacmain, `signoff sim signoff/euptrim.toml dacmain --corner tt --schematic --samples 0
+  --at ripple=0`). Drawn (layout/eu_core.py) and extracted, with the committed loop bench
+  (`signoff sim signoff/euptrim.toml loop -j 2`): phase margin 63.9 (tt), 64.4
+  (slow) and 62.3 degrees (fast), 67.3 at slow and 105 C; UGF from code 16 up at least 4.19, 4.32
+  and 4.01 MHz, and 3.17 MHz at slow and 105 C (code 16); with 50 pF 51.9, 53.3 and 48.9 degrees;
+  rest current 102, 93 and 109 uA. core_pm 61.2 degrees (`signoff run signoff/eu_core.toml`, SIGNOFF
+  PASS).
+- Status: met by attempt 6, which is the design (see note 20 for the UGF below code 16). The tails'
+  current is unchanged, so VSW and the bounds of note 13 stand.
 
 ## 15. CMPCLK failed hold in the controller's flow
 - Seen: the flow's timing at fast (flow/run.sh, first cut): CMPCLK (CAL and not CLK) timed as a data
@@ -223,3 +244,35 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   `make model-linearity` (doc/model-linearity.md): model.err_lsb 0.041, 0.033 and 0.129 LSB at tt,
   slow and fast, extracted core; the 0.129 at fast falls at code 0, where the buffer keeps a floor
   of 0.3-1.4 mV into its load that the model leaves out.
+
+## 20. The loop gain's UGF below code 16 is the output stage's
+- Seen: the loop bench with its new codes, on the design of 07edf3a at fast (extracted eu_core):
+  UGF 1.51 MHz at code 2, 2.26 MHz at code 4 and 2.72 MHz at code 8, against 3.17 MHz at code 128;
+  the loop gain at 10 Hz fell to 38 dB at code 2 (over 100 dB at code 128). At slow and 105 C the
+  figure that ugf_slow_hot held until then (2.35 MHz) was code 16's.
+- Cause: OUT at 19-75 mV into 10 kOhm to VSS. xmno carries its rest current with a drain voltage
+  below its saturation voltage, so the output stage's gain falls towards one and the loop gain is
+  the output stage's, not the op-amp's gm over Cc. Raising the rest current lowers it further
+  (attempt 6 of note 14: 1.69 MHz at code 2, 2.24 MHz at code 4 at fast).
+- Fix: none in the circuit, since a class-AB stage into a grounded load cannot keep its gain at
+  19 mV. The loop bench prints ugf_hz and a0_db over the codes from 16 up, where the op-amp's 3 MHz
+  budget (the calibration's integration gain at VMID, the settling, the PSRR) applies, and codes 2,
+  4 and 8 apart as ugf_rail_hz and a0_rail_db; the row ugf_rail prints the former with no limit.
+  The phase margin (pm_deg) is still the worst over every code. Shown by the loop bench at tt,
+  slow and fast (the committed bench, extracted eu_core: ugf_rail_hz 1.99 MHz at tt,
+  2.41 at slow, 1.69 at fast and 1.74 at slow and 105 C, all at code 2).
+
+## 21. The loop bench's operating points failed above the hand-over at slow
+- Seen: the loop bench at slow (extracted eu_core), first cut of the new codes: "Transient op
+  failed, timestep too small" at codes 226 to 240, after gmin and source stepping had failed; ngspice
+  voided the run. An operating point stepped straight from code 128 to 208 or 240 failed the same
+  way in a copy of the run's deck.
+- Cause: numerical. The same operating point at code 240 converged in the same deck without the
+  bench's copies of xmno, xmpo, xmnsd and xmpt (which change only the matrix's order), and
+  settle at slow (codes 4 -> 255 -> 4 in a transient) gave 0.35 us. ngspice's transient fallback
+  takes 100 ns steps for 10 us by default.
+- Fix: the hand-over's scan stops at its first code over 99%, and the bench sets the fallback to
+  10 ns steps for 100 us (`optran 1 1 1 10n 100u 0`): code 240 then converged with OUT within
+  0.023 mV of VLAD, as the operating point that converged by stepping. Shown by the loop bench at
+  slow with 10 and 50 pF (64.4 and 53.3 degrees, no error).
+
