@@ -35,12 +35,11 @@ hardest case.
 
 ## 2. Run
 
-The command was `make crossings`, which runs `signoff run benches/crossings/crossings.toml -j 2 --out build/crossings`, on the sources of commit 884e91d with local changes to benches/curves/, benches/model/.
+The command was `make crossings`, which runs `signoff run benches/crossings/crossings.toml -j 2 --out build/crossings`, on the sources of commit c9ac57d with local changes to benches/curves/pm_load.toml.
 Its verdict line and the rows that it failed:
 
 ```
-SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
-fail opamp_ugf: 2589762 Hz (at least 3000000) at ss_hot; 5 values from 2.5898e+06 to 4.3557e+06, 2 outside
+SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 ```
 
 ## 3. Figures
@@ -49,46 +48,46 @@ Each figure is given with its crossing, bench, limit and value in the next table
 
 | row | crossing | bench | figure | limit | value | unit | source | result |
 |---|---|---|---|---|---|---|---|---|
-| offset_cal | ss_hot | trimdc | offset_cal_mv | at most 1.5 | 0.1458 | mV | schematic | met |
-| offset_cal | ff_cold_high | trimdc | offset_cal_mv | at most 1.5 | 0.1478 | mV | schematic | met |
-| offset_cal | ff_hot_low | trimdc | offset_cal_mv | at most 1.5 | 0.1056 | mV | schematic | met |
-| offset_cal | ss_passives_low | trimdc | offset_cal_mv | at most 1.5 | 0.1512 | mV | schematic | met |
-| offset_cal | ff_passives_high | trimdc | offset_cal_mv | at most 1.5 | 0.1107 | mV | schematic | met |
-| offset_raw | ss_hot | trimdc | offset_raw_mv | no limit | 0.08839 | mV | schematic | printed |
-| offset_raw | ff_cold_high | trimdc | offset_raw_mv | no limit | 0.07843 | mV | schematic | printed |
-| offset_raw | ff_hot_low | trimdc | offset_raw_mv | no limit | 0.1299 | mV | schematic | printed |
-| offset_raw | ss_passives_low | trimdc | offset_raw_mv | no limit | 0.076 | mV | schematic | printed |
-| offset_raw | ff_passives_high | trimdc | offset_raw_mv | no limit | 0.1245 | mV | schematic | printed |
-| opamp_a0 | ss_hot | opamp_ol | a0_db | at least 80 | 91.1 | dB | schematic | met |
-| opamp_a0 | ff_cold_high | opamp_ol | a0_db | at least 80 | 100.6 | dB | schematic | met |
-| opamp_a0 | ff_hot_low | opamp_ol | a0_db | at least 80 | 86.85 | dB | schematic | met |
-| opamp_a0 | ss_passives_low | opamp_ol | a0_db | at least 80 | 101.8 | dB | schematic | met |
-| opamp_a0 | ff_passives_high | opamp_ol | a0_db | at least 80 | 86.93 | dB | schematic | met |
-| opamp_ugf | ss_hot | opamp_ol | ugf_hz | at least 3e+06 | 2.59e+06 | Hz | schematic | **missed** |
-| opamp_ugf | ff_cold_high | opamp_ol | ugf_hz | at least 3e+06 | 4.356e+06 | Hz | schematic | met |
-| opamp_ugf | ff_hot_low | opamp_ol | ugf_hz | at least 3e+06 | 3.253e+06 | Hz | schematic | met |
-| opamp_ugf | ss_passives_low | opamp_ol | ugf_hz | at least 3e+06 | 4.111e+06 | Hz | schematic | met |
-| opamp_ugf | ff_passives_high | opamp_ol | ugf_hz | at least 3e+06 | 2.716e+06 | Hz | schematic | **missed** |
-| opamp_pm_vmid | ss_hot | opamp_ol | pm_deg | at least 55 | 83.55 | deg | schematic | met |
-| opamp_pm_vmid | ff_cold_high | opamp_ol | pm_deg | at least 55 | 81.19 | deg | schematic | met |
-| opamp_pm_vmid | ff_hot_low | opamp_ol | pm_deg | at least 55 | 81.24 | deg | schematic | met |
-| opamp_pm_vmid | ss_passives_low | opamp_ol | pm_deg | at least 55 | 81.65 | deg | schematic | met |
-| opamp_pm_vmid | ff_passives_high | opamp_ol | pm_deg | at least 55 | 83.14 | deg | schematic | met |
-| opamp_pm_cm | ss_hot | opamp_cm | pm_min_deg | at least 55 | 76.77 | deg | schematic | met |
-| opamp_pm_cm | ff_cold_high | opamp_cm | pm_min_deg | at least 55 | 72.82 | deg | schematic | met |
-| opamp_pm_cm | ff_hot_low | opamp_cm | pm_min_deg | at least 55 | 73.7 | deg | schematic | met |
-| opamp_pm_cm | ss_passives_low | opamp_cm | pm_min_deg | at least 55 | 73.85 | deg | schematic | met |
-| opamp_pm_cm | ff_passives_high | opamp_cm | pm_min_deg | at least 55 | 76.08 | deg | schematic | met |
-| opamp_n_share | ss_hot | opamp_cm | n_share_at_vmid | at most 1 | 0.703 | % | schematic | met |
-| opamp_n_share | ff_cold_high | opamp_cm | n_share_at_vmid | at most 1 | 0.0009917 | % | schematic | met |
-| opamp_n_share | ff_hot_low | opamp_cm | n_share_at_vmid | at most 1 | 0.4823 | % | schematic | met |
-| opamp_n_share | ss_passives_low | opamp_cm | n_share_at_vmid | at most 1 | 0.001659 | % | schematic | met |
-| opamp_n_share | ff_passives_high | opamp_cm | n_share_at_vmid | at most 1 | 0.512 | % | schematic | met |
-| opamp_idd | ss_hot | opamp_ol | idd_ua | no limit | 171 | uA | schematic | printed |
-| opamp_idd | ff_cold_high | opamp_ol | idd_ua | no limit | 168.1 | uA | schematic | printed |
-| opamp_idd | ff_hot_low | opamp_ol | idd_ua | no limit | 173 | uA | schematic | printed |
-| opamp_idd | ss_passives_low | opamp_ol | idd_ua | no limit | 161.9 | uA | schematic | printed |
-| opamp_idd | ff_passives_high | opamp_ol | idd_ua | no limit | 177.1 | uA | schematic | printed |
+| offset_cal | ss_hot | trimdc | offset_cal_mv | at most 1.5 | 0.2213 | mV | schematic | met |
+| offset_cal | ff_cold_high | trimdc | offset_cal_mv | at most 1.5 | 0.1714 | mV | schematic | met |
+| offset_cal | ff_hot_low | trimdc | offset_cal_mv | at most 1.5 | 0.2225 | mV | schematic | met |
+| offset_cal | ss_passives_low | trimdc | offset_cal_mv | at most 1.5 | 0.1731 | mV | schematic | met |
+| offset_cal | ff_passives_high | trimdc | offset_cal_mv | at most 1.5 | 0.2259 | mV | schematic | met |
+| offset_raw | ss_hot | trimdc | offset_raw_mv | no limit | 0.01299 | mV | schematic | printed |
+| offset_raw | ff_cold_high | trimdc | offset_raw_mv | no limit | 0.05483 | mV | schematic | printed |
+| offset_raw | ff_hot_low | trimdc | offset_raw_mv | no limit | 0.01305 | mV | schematic | printed |
+| offset_raw | ss_passives_low | trimdc | offset_raw_mv | no limit | 0.05408 | mV | schematic | printed |
+| offset_raw | ff_passives_high | trimdc | offset_raw_mv | no limit | 0.009372 | mV | schematic | printed |
+| opamp_a0 | ss_hot | opamp_ol | a0_db | at least 80 | 93.19 | dB | schematic | met |
+| opamp_a0 | ff_cold_high | opamp_ol | a0_db | at least 80 | 100.2 | dB | schematic | met |
+| opamp_a0 | ff_hot_low | opamp_ol | a0_db | at least 80 | 92.24 | dB | schematic | met |
+| opamp_a0 | ss_passives_low | opamp_ol | a0_db | at least 80 | 100 | dB | schematic | met |
+| opamp_a0 | ff_passives_high | opamp_ol | a0_db | at least 80 | 92.54 | dB | schematic | met |
+| opamp_ugf | ss_hot | opamp_ol | ugf_hz | at least 3e+06 | 3.767e+06 | Hz | schematic | met |
+| opamp_ugf | ff_cold_high | opamp_ol | ugf_hz | at least 3e+06 | 6.35e+06 | Hz | schematic | met |
+| opamp_ugf | ff_hot_low | opamp_ol | ugf_hz | at least 3e+06 | 4.736e+06 | Hz | schematic | met |
+| opamp_ugf | ss_passives_low | opamp_ol | ugf_hz | at least 3e+06 | 5.992e+06 | Hz | schematic | met |
+| opamp_ugf | ff_passives_high | opamp_ol | ugf_hz | at least 3e+06 | 3.954e+06 | Hz | schematic | met |
+| opamp_pm_vmid | ss_hot | opamp_ol | pm_deg | at least 55 | 82.78 | deg | schematic | met |
+| opamp_pm_vmid | ff_cold_high | opamp_ol | pm_deg | at least 55 | 80.37 | deg | schematic | met |
+| opamp_pm_vmid | ff_hot_low | opamp_ol | pm_deg | at least 55 | 80.48 | deg | schematic | met |
+| opamp_pm_vmid | ss_passives_low | opamp_ol | pm_deg | at least 55 | 80.7 | deg | schematic | met |
+| opamp_pm_vmid | ff_passives_high | opamp_ol | pm_deg | at least 55 | 82.61 | deg | schematic | met |
+| opamp_pm_cm | ss_hot | opamp_cm | pm_min_deg | at least 55 | 74.6 | deg | schematic | met |
+| opamp_pm_cm | ff_cold_high | opamp_cm | pm_min_deg | at least 55 | 72.28 | deg | schematic | met |
+| opamp_pm_cm | ff_hot_low | opamp_cm | pm_min_deg | at least 55 | 71.68 | deg | schematic | met |
+| opamp_pm_cm | ss_passives_low | opamp_cm | pm_min_deg | at least 55 | 73.07 | deg | schematic | met |
+| opamp_pm_cm | ff_passives_high | opamp_cm | pm_min_deg | at least 55 | 73.5 | deg | schematic | met |
+| opamp_n_share | ss_hot | opamp_cm | n_share_at_vmid | at most 1 | 0.7035 | % | schematic | met |
+| opamp_n_share | ff_cold_high | opamp_cm | n_share_at_vmid | at most 1 | 0.0009921 | % | schematic | met |
+| opamp_n_share | ff_hot_low | opamp_cm | n_share_at_vmid | at most 1 | 0.4829 | % | schematic | met |
+| opamp_n_share | ss_passives_low | opamp_cm | n_share_at_vmid | at most 1 | 0.00166 | % | schematic | met |
+| opamp_n_share | ff_passives_high | opamp_cm | n_share_at_vmid | at most 1 | 0.5126 | % | schematic | met |
+| opamp_idd | ss_hot | opamp_ol | idd_ua | no limit | 234.8 | uA | schematic | printed |
+| opamp_idd | ff_cold_high | opamp_ol | idd_ua | no limit | 233.7 | uA | schematic | printed |
+| opamp_idd | ff_hot_low | opamp_ol | idd_ua | no limit | 238.8 | uA | schematic | printed |
+| opamp_idd | ss_passives_low | opamp_ol | idd_ua | no limit | 222.1 | uA | schematic | printed |
+| opamp_idd | ff_passives_high | opamp_ol | idd_ua | no limit | 245.4 | uA | schematic | printed |
 | bias_idd | ss_hot | opamp_ol | ibias_blk_ua | at most 30 | 27 | uA | schematic | met |
 | bias_idd | ff_cold_high | opamp_ol | ibias_blk_ua | at most 30 | 27.72 | uA | schematic | met |
 | bias_idd | ff_hot_low | opamp_ol | ibias_blk_ua | at most 30 | 27.16 | uA | schematic | met |
@@ -296,4 +295,4 @@ Each figure is given with its crossing, bench, limit and value in the next table
 | lsdown_rise | fs_low_cold | lsdown_delay | tpd_rise_ns | at most 50 | 2.111 | ns | schematic | met |
 | lsdown_rise | fs_low_hot | lsdown_delay | tpd_rise_ns | at most 50 | 1.997 | ns | schematic | met |
 
-Rows missed: opamp_ugf at ss_hot (2.59e+06 Hz); opamp_ugf at ff_passives_high (2.716e+06 Hz).
+No row was missed.
