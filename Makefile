@@ -68,6 +68,13 @@ crossings:
 	signoff run benches/crossings/crossings.toml -j 2 --out build/crossings 2>&1 | tee build/crossings.log; \
 	status=$${PIPESTATUS[0]}; $(PYTHON) scripts/crossings.py build/crossings build/crossings.log && exit $$status
 
+# the phase margin against the load capacitance (10, 20, 50, 100 pF at tt, slow, fast and slow at
+# 105 C), recorded in doc/pm-load.md and doc/curve_pm_load.png
+.PHONY: pm-load
+pm-load: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/pm_load.py $(CORES)
+
 # the StrongARM's strobe against the VDD ripple's edge, slow and fast, recorded in doc/ripple-phase.md
 ripple-phase: rtl layout
 	$(PYTHON) scripts/ripple_phase.py slow fast
