@@ -49,9 +49,9 @@ foreach code 0 1 2 3 252 253 254 255
 
   *---- the code that the level shifters hold
   let half = v(vdd)/2
-  let held = (v(xdut.dh0) gt half) + 2*(v(xdut.dh1) gt half) + 4*(v(xdut.dh2) gt half)
-  let held = held + 8*(v(xdut.dh3) gt half) + 16*(v(xdut.dh4) gt half)
-  let held = held + 32*(v(xdut.dh5) gt half) + 64*(v(xdut.dh6) gt half) + 128*(v(xdut.dh7) gt half)
+  let held = (v(xdut.xblocks.dh0) gt half) + 2*(v(xdut.xblocks.dh1) gt half) + 4*(v(xdut.xblocks.dh2) gt half)
+  let held = held + 8*(v(xdut.xblocks.dh3) gt half) + 16*(v(xdut.xblocks.dh4) gt half)
+  let held = held + 32*(v(xdut.xblocks.dh5) gt half) + 64*(v(xdut.xblocks.dh6) gt half) + 128*(v(xdut.xblocks.dh7) gt half)
   if abs(held - $code) gt 0.5
     echo "rails: code $code held as $&held by the level shifters"
     set misread = 1
