@@ -221,7 +221,10 @@ fix. All runs here are on the schematics (no block is drawn yet), with `signoff 
   (slow) and 62.3 degrees (fast), 67.3 at slow and 105 C; UGF from code 16 up at least 4.19, 4.32
   and 4.01 MHz, and 3.17 MHz at slow and 105 C (code 16); with 50 pF 51.9, 53.3 and 48.9 degrees;
   rest current 102, 93 and 109 uA. core_pm 61.2 degrees (`signoff run signoff/eu_core.toml`, SIGNOFF
-  PASS).
+  PASS). With the same extraction: idd 381.6 uA at tt (dacmain), ring_decay at most 0.014, psrr at
+  least 39.3 dB and settle at most 0.35 us at tt, slow and fast (`signoff sim signoff/euptrim.toml
+  ring psrr settle`), and offset_raw_sigma 1.80 mV over trimdc's 20 draws at tt (slow and fast not
+  run).
 - Status: met by attempt 6, which is the design (see note 20 for the UGF below code 16). The tails'
   current is unchanged, so VSW and the bounds of note 13 stand.
 
