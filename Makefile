@@ -86,7 +86,7 @@ ripple-phase: rtl layout
 CURVES ?=
 curves: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/curves.py $(if $(CURVES),--only $(CURVES))
+	$(PYTHON) scripts/curves.py --jobs $(CORES) $(if $(CURVES),--only $(CURVES))
 
 # the Verilog-A model (OpenVAF), loaded by the model bench; the model's 256-code INL and DNL at
 # each corner and its 200 draws, recorded in doc/model-linearity.md and doc/model-draws.md

@@ -5,8 +5,9 @@
 Design review cases
 ===================
 
-The plan's design review came in two rounds: R1-R5 before the first circuits, S1-S7 before the
-core was drawn, and the level-shifter case in between. The table below gives each
+The plan's design review came in three rounds: R1-R5 before the first circuits, S1-S7 before the
+core was drawn, T1-T5 on the plan beyond the specification after the core was drawn, and the
+level-shifter case between the first two. The table below gives each
 failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 "Sign-off" is a whole ``signoff run`` in CI on a clean clone; "recorded" runs are make targets
 outside CI, whose records are in doc/. Figures come from the schematic unless the run says
@@ -126,3 +127,51 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
        ripple's low half decided the half step the other way (0.292 mV after calibration against
        0.061 mV at 0.25 us), so the dacmain bench's default moved to 0.01 us; row offset_ripple,
        sign-off.
+   * - T1
+     - A quarter step that is on during the search as well as in RUN is part of the offset that
+       the search cancels, so the residual stays in [0, s/2) (all 20 draws at tt positive, mean
+       +0.138 mV, largest 0.226 mV).
+     - medium
+     - eu_halfstep's quarter step (I_u/2, eight series 1u/71u units) goes to the dump node while
+       CAL is high and into tl, the branch that lowers OUT, once CAL falls (design note 17).
+     - Rows offset_cal_mean (signed mean of trimdc's 20 draws within +-0.05 mV) and
+       offset_cal_centred at tt, slow and fast, sign-off: MEAN_FIGURES. Fault
+       quarter_step_on_in_cal (the step kept on in CAL, in layout and schematic alike) fails
+       offset_cal_mean, sign-off.
+   * - T2
+     - Raising the output stage's branch or rest current without the class-AB reference stacks
+       that set it starves the output, so its pole drops and the margin at 50 pF falls.
+     - medium
+     - The rest current doubled together with its stacks (xmsn 40u, xmsp 32u, xmabnr and xmabpr
+       doubled, 20 uA each), so both sides of each translinear loop keep one current density
+       (design note 14, attempts 4 and 6).
+     - The loop bench prints the rest current beside the phase margin: REST_FIGURES; row pm_50pf
+       at every corner, sign-off: PM50_FIGURES.
+   * - T3
+     - More tail current moves ptail, and with it the hand-over, toward VMID, so the trim step
+       shrinks and the span rows near 12 mV.
+     - medium
+     - The tails' current is unchanged; the UGF came from the Miller capacitors (33 x 33 um)
+       after the folding mirror's pole moved out, so VSW and the bounds of design note 13 stand.
+     - Rows trim_span_neg and trim_span_pos at -40, 27 and 105 C, sign-off: SPAN_FIGURES; the
+       N share at VMID at the crossings (``make crossings`` of b1fc37d, doc/crossings.md,
+       schematic).
+   * - T4
+     - The UGF gap between fast and slow-hot is mostly the MIM corners, so a constant-gm bias would
+       not close it; the lever is the phase margin at fast.
+     - high
+     - The folding mirror in 9u/6u fingers (the same W/L at 0.56 times the gate area at nb) moved
+       its pole out, the bound of the margin at fast, so the Miller capacitors came down from
+       40 x 40 to 33 x 33 um (design note 14, attempts 4-6).
+     - Rows ugf_slow_hot, ugf (codes 16 up) and pm at every corner, sign-off: UGF_FIGURES;
+       ugf_rail (codes 2-8) open in signoff/pending (design note 21); idd at tt IDD_FIGURE against
+       the 400 uA budget; ``make crossings`` of b1fc37d: the op-amp's UGF at least 3.77 MHz at
+       every crossing.
+   * - T5
+     - A centred residual's worst case (0.28 mV less s/4) sits above a 0.15 mV row, and trimdc
+       printed no signed calibrated figure for a mean.
+     - low
+     - Rows at 0.20 mV worst and +-0.05 mV mean, on offset_cal_signed_mv, which trimdc prints
+       beside offset_cal_mv.
+     - Row offset_cal_centred (trimdc's 20 draws at tt, slow, fast, at most 0.20 mV), sign-off:
+       CENTRED_FIGURES.

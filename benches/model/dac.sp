@@ -18,6 +18,9 @@ euptrim model: one draw's block figures and the whole DAC at 16 codes
 
 .control
 set numdgt = 12
+* Above the hand-over at slow the operating points fall back to a transient one (design note 22),
+* whose default 100 ns steps over 10 us did not converge at codes 238 and 247
+optran 1 1 1 10n 100u 0
 *---- calibration search, then RUN with the trim found
 .include $ROOT/benches/common/sar_search.ctl
 alter vcal dc = 0

@@ -127,11 +127,11 @@ Two commands do all the set-up on a fresh machine of this kind:
     bash .ci/run     # installs what it uses, builds, runs the tests and the whole sign-off
                      # (`make check`); fails on SIGNOFF FAIL or ERROR
 
-`make main` on a clean clone of commit deb1146 with an empty HOME took 112 s here. It installs
-NumPy and pytest, compiles the controller, draws eu_core and runs dacmain twice at tt on its
-extraction, as it stands and with VDD 3.6 V and DVDD 1.08 V (the case of the row
+`make main` takes about two minutes: 123 s on a clean clone of commit 4066b51 with an empty HOME
+on 8 cores. It installs NumPy and pytest, compiles the controller, draws eu_core and runs dacmain
+twice at tt on its extraction, as it stands and with VDD 3.6 V and DVDD 1.08 V (the case of the row
 function_vdd_high_dvdd_low). Each run prints one line of figures, which were done_cycles 9,
-trim_moves 0, trim_word 31, offset_cal_mv 0.165, idd_ua 317 and code_err_lsb 0.028 in the first run.
+trim_moves 0, trim_word 95, offset_cal_mv 0.144, idd_ua 382 and code_err_lsb 0.048 in the first run.
 A line follows for each row of dacmain at those runs, each "met on the schematic" in signoff's words
 (the other blocks are schematics), and signoff's closing line "Not a sign-off". The target sets the
 ripple to zero, so the row offset_ripple is printed there without its ripple.
@@ -152,6 +152,7 @@ Other targets are listed below.
 | `make dacmain-draws [CORNER=tt]` | the whole DAC on trimdc's largest-offset draws, recorded in doc/ |
 | `make trimdc-draws [CORNER=tt]` | 200 mismatch draws of trimdc, recorded in doc/trimdc-draws-CORNER.md |
 | `make crossings` | the blocks' shortest benches at the corner crossings, recorded in doc/crossings.md |
+| `make pm-load` | the loop bench's phase margin at 10, 20, 50 and 100 pF, recorded in doc/pm-load.md and doc/curve_pm_load.png |
 | `make ripple-phase` | the strobe's phase against the VDD ripple, recorded in doc/ripple-phase.md |
 | `make lsup-sf` | the level shifter at its hardest case with the kit's sf corner |
 | `make model` | compiles model/euptrim.va with OpenVAF into build/model/euptrim.osdi |
@@ -168,12 +169,12 @@ While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENC
 
 | path | what |
 |---|---|
-| ip/ | one block a file: eu_opamp, eu_m2m, eu_halfstep, eu_trimref, eu_core, eu_bias, eu_ladder, eu_middiv, eu_calsw, eu_comp, eu_lsup, eu_lsdown, and the top euptrim (instances only) |
+| ip/ | one block a file: eu_opamp, eu_m2m, eu_halfstep, eu_trimref, eu_core, eu_bias, eu_ladder, eu_middiv, eu_calsw, eu_comp, eu_lsup, eu_lsdown, and the top euptrim (instances only, its blocks in euptrim_blocks, which the loop benches open at INN) |
 | layout/ | eu_core.py (the drawn core) and rules.py (LU.b, the wide-line spacing rules and the matched groups' centroids, measured on the GDS) |
 | rtl/ | euptrim_ctrl.sv (the controller), its d_cosim wrapper and its ngspice subcircuit |
 | model/ | euptrim.va, the Verilog-A model of the DAC, buffer and trim; benches/model/ holds its decks |
 | flow/ | the controller's ORFS configuration, constraints and run script |
-| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop) and their shared parts in benches/common/; benches/blocks/ holds block benches, benches/crossings/ the crossings' configuration (both outside CI) |
+| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop), the datasheet figures' benches (noise, drift, rails) and their shared parts in benches/common/; benches/blocks/ holds block benches, benches/crossings/ the crossings' configuration (both outside CI) |
 | euptrim_meas/ | the project's measurement code (INL/DNL, trim figures, waveform reading), run by signoff after the benches |
 | tests/ | pytest tests of the measurement code, the logic bench and reset test (tests/logic/), planted faults (tests/faults/) |
 | signoff/ | euptrim.limits.toml and eu_core.limits.toml (unchanged copies of the locked limits), euptrim.toml and eu_core.toml (the configurations), pending (open items) |

@@ -402,6 +402,26 @@ search, 20 points a decade from 10 Hz to 1 MHz. The script checks the density at
 100 kHz and its own integral of the curve against the bench's figures. The integrated noise is
 51.3 uV rms, 0.0055 LSB, against the project's 0.1 LSB.
 
+### 7.9 Phase margin against the load capacitance
+
+![Phase margin against the load capacitance](curve_pm_load.png)
+
+Run pm-load (`make pm-load`, scripts/pm_load.py, doc/pm-load.md): the loop bench at 10, 20, 50 and
+100 pF, each in parallel with 10 kOhm, at tt, slow, fast and at slow with 105 C, on commit af21de5
+(eu_core extracted, before the quarter step was drawn into its trim row). Each point is the worst
+phase margin over the loop bench's codes, which always fell in the P-to-N hand-over. The largest
+swept load that keeps 45 degrees at every corner and code is 50 pF (48.9 degrees at fast), and the
+project's row pm_50pf holds that load in every sign-off. At 100 pF the margin falls to 34.7 degrees
+at fast, so a load above 50 pF is outside the datasheet's range. The margins, in degrees, are
+listed below.
+
+| corner | 10 pF | 20 pF | 50 pF | 100 pF |
+|---|---|---|---|---|
+| tt | 63.9 | 60.9 | 51.9 | 39.0 |
+| slow | 64.4 | 61.5 | 53.3 | 41.6 |
+| fast | 62.3 | 59.0 | 48.9 | 34.7 |
+| slow, 105 C | 67.3 | 64.7 | 56.6 | 44.5 |
+
 ## 8. Changes from the 90 nm original
 
 euptrim improves on the DAC described in "Digital Offset Calibration of an OPAMP Towards Improving

@@ -264,7 +264,8 @@ are on the extracted core unless they say otherwise.
 - Fix: eu_halfstep carries a quarter step, Iu/2 from eight series units of the half step's size. It
   goes to dump while CAL is high, so the search does not see it, and to tl (lowering OUT) once CAL
   falls, driven by the VDD-level CAL pair that eu_calsw takes. A step left on in CAL as well would
-  be cancelled by the search with the rest of the offset. trimdc, extracted eu_core, 20 draws:
+  be cancelled by the search with the rest of the offset. trimdc, extracted eu_core, 20 draws,
+  commit 3f929b4 (before the op-amp's poles moved, note 14):
   mean -0.001, +0.026 and -0.002 mV and largest 0.118, 0.140 and 0.125 mV at tt, slow and fast
   (rows offset_cal_mean and offset_cal_centred, `signoff sim` at each corner). dacmain at tt,
   nominal devices, extracted: offset_cal_mv 0.048 (0.165 in the CI run of 8d8b4af). The untrimmed
@@ -338,4 +339,10 @@ are on the extracted core unless they say otherwise.
   10 ns steps for 100 us (`optran 1 1 1 10n 100u 0`): code 240 then converged with OUT within
   0.023 mV of VLAD, as the operating point that converged by stepping. Shown by the loop bench at
   slow with 10 and 50 pF (64.4 and 53.3 degrees, no error).
+- Seen again: the first whole sign-off with the new op-amp (CI of 4066b51 on a clean clone): the
+  model bench's transistor deck (benches/model/dac.sp) failed at slow, its operating points at codes
+  238 and 247 ending in "Transient op failed, timestep too small", so model_agree, model_inl and
+  model_dnl gave no value and fault ladder_leg_one_unit could catch nothing.
+- Fix: the same fallback setting in dac.sp. `signoff sim signoff/euptrim.toml model --corner slow
+  --samples 0`: model_agree 0.031 LSB, model_inl 0.021 LSB, model_dnl 0.038 LSB, no error.
 
