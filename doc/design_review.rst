@@ -129,13 +129,13 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
        sign-off.
    * - T1
      - A quarter step that is on during the search as well as in RUN is part of the offset that
-       the search cancels, so the residual stays in [0, s/2) (all 20 draws at tt positive, mean
-       +0.138 mV, largest 0.226 mV).
+       the search cancels, so the residual stays in [0, s/2) (trimdc at tt on cef6481, extracted
+       eu_core: all 20 draws positive, mean +0.138 mV, largest 0.226 mV).
      - medium
      - eu_halfstep's quarter step (I_u/2, eight series 1u/71u units) goes to the dump node while
        CAL is high and into tl, the branch that lowers OUT, once CAL falls (design note 17).
      - Rows offset_cal_mean (signed mean of trimdc's 20 draws within +-0.05 mV) and
-       offset_cal_centred at tt, slow and fast, sign-off: MEAN_FIGURES. Fault
+       offset_cal_centred at tt, slow and fast, sign-off: signed mean -0.027 to +0.003 mV over the three corners, worst 0.164 mV (slow, draw 1), extracted eu_core, CI of 73f4313. Fault
        quarter_step_on_in_cal (the step kept on in CAL, in layout and schematic alike) fails
        offset_cal_mean, sign-off.
    * - T2
@@ -145,15 +145,15 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - The rest current doubled together with its stacks (xmsn 40u, xmsp 32u, xmabnr and xmabpr
        doubled, 20 uA each), so both sides of each translinear loop keep one current density
        (design note 14, attempts 4 and 6).
-     - The loop bench prints the rest current beside the phase margin: REST_FIGURES; row pm_50pf
-       at every corner, sign-off: PM50_FIGURES.
+     - The loop bench prints the rest current beside the phase margin: 102, 93 and 109 uA at tt, slow and fast (CI of 73f4313, extracted eu_core; 40-55 uA before); row pm_50pf
+       at every corner, sign-off: 48.9 degrees at fast, 53.3 at slow (CI of 73f4313).
    * - T3
      - More tail current moves ptail, and with it the hand-over, toward VMID, so the trim step
        shrinks and the span rows near 12 mV.
      - medium
      - The tails' current is unchanged; the UGF came from the Miller capacitors (33 x 33 um)
        after the folding mirror's pole moved out, so VSW and the bounds of design note 13 stand.
-     - Rows trim_span_neg and trim_span_pos at -40, 27 and 105 C, sign-off: SPAN_FIGURES; the
+     - Rows trim_span_neg and trim_span_pos at -40, 27 and 105 C, sign-off: at least 14.22 mV down and 14.58 mV up (slow, 105 C, CI of 73f4313); the
        N share at VMID at the crossings (``make crossings`` of b1fc37d, doc/crossings.md,
        schematic).
    * - T4
@@ -163,8 +163,8 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - The folding mirror in 9u/6u fingers (the same W/L at 0.56 times the gate area at nb) moved
        its pole out, the bound of the margin at fast, so the Miller capacitors came down from
        40 x 40 to 33 x 33 um (design note 14, attempts 4-6).
-     - Rows ugf_slow_hot, ugf (codes 16 up) and pm at every corner, sign-off: UGF_FIGURES;
-       ugf_rail (codes 2-8) open in signoff/pending (design note 21); idd at tt IDD_FIGURE against
+     - Rows ugf_slow_hot, ugf (codes 16 up) and pm at every corner, sign-off: 3.17 MHz at slow and 105 C (2.35 before), at least 4.01 MHz at the three corners from code 16 up, pm at least 62.3 degrees (CI of 73f4313, extracted eu_core);
+       ugf_rail (codes 2-8) open in signoff/pending (design note 21); idd at tt 381.6 uA (dacmain) against
        the 400 uA budget; ``make crossings`` of b1fc37d: the op-amp's UGF at least 3.77 MHz at
        every crossing.
    * - T5
@@ -174,4 +174,4 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - Rows at 0.20 mV worst and +-0.05 mV mean, on offset_cal_signed_mv, which trimdc prints
        beside offset_cal_mv.
      - Row offset_cal_centred (trimdc's 20 draws at tt, slow, fast, at most 0.20 mV), sign-off:
-       CENTRED_FIGURES.
+       0.164 mV worst of 60 draws (CI of 73f4313, extracted eu_core).

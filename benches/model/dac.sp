@@ -18,9 +18,10 @@ euptrim model: one draw's block figures and the whole DAC at 16 codes
 
 .control
 set numdgt = 12
-* Above the hand-over at slow the operating points fall back to a transient one (design note 22),
-* whose default 100 ns steps over 10 us did not converge at codes 238 and 247
-optran 1 1 1 10n 100u 0
+* Above the hand-over at slow the operating points fall back to a transient one (design note 22).
+* Its default (100 ns steps over 10 us) failed at codes 238 and 247, and 10 ns steps over 100 us
+* still failed at code 255 with fault ladder_leg_one_unit, so the supplies ramp over the first 100 us.
+optran 1 1 1 10n 300u 100u
 *---- calibration search, then RUN with the trim found
 .include $ROOT/benches/common/sar_search.ctl
 alter vcal dc = 0

@@ -343,6 +343,12 @@ are on the extracted core unless they say otherwise.
   model bench's transistor deck (benches/model/dac.sp) failed at slow, its operating points at codes
   238 and 247 ending in "Transient op failed, timestep too small", so model_agree, model_inl and
   model_dnl gave no value and fault ladder_leg_one_unit could catch nothing.
-- Fix: the same fallback setting in dac.sp. `signoff sim signoff/euptrim.toml model --corner slow
-  --samples 0`: model_agree 0.031 LSB, model_inl 0.021 LSB, model_dnl 0.038 LSB, no error.
+- First attempt: the loop bench's fallback setting in dac.sp. `signoff sim signoff/euptrim.toml
+  model --corner slow --samples 0`: model_agree 0.031 LSB, model_inl 0.021 LSB, model_dnl 0.038 LSB,
+  no error. The next CI (73f4313) passed the rows, but with fault ladder_leg_one_unit the operating
+  point at code 255 still failed at slow, so the fault gave an error in place of a failed row.
+- Fix: the fallback ramps the supplies over its first 100 us (`optran 1 1 1 10n 300u 100u`). The
+  patched copy (fault applied by hand, `signoff sim ... model --corner slow --samples 0`) then ran
+  all 25 codes with no failed operating point; 1 ns steps without the ramp were still stepping after
+  the ramp's run had finished.
 
