@@ -102,10 +102,14 @@ model-draws: layout model
 
 # eu_core's layout, drawn by one script from the kit's PCells (KLayout's Python module)
 PYTHON_EXE ?= /opt/eda/bin/python3
+# The kit's PCell library writes preprocessed modules into the temporary folder under fixed names
+# and deletes them, so two draws at once (the faults' builds) race: each draw gets its own folder.
 layout:
-	$(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds; \
+	status=$$?; rm -rf $$tmp; exit $$status
 layout-png:
-	$(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds --png doc/eu_core_layout.png
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds --png doc/eu_core_layout.png; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # both configurations run, and either's failure fails the target
 signoff: rtl layout model

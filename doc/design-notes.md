@@ -352,3 +352,13 @@ are on the extracted core unless they say otherwise.
   all 25 codes with no failed operating point; 1 ns steps without the ramp were still stepping after
   the ramp's run had finished.
 
+
+## 23. A fault's layout build failed when two faults drew at once
+- Seen: CI of be0b335 on a clean clone: fault m2m_branches_swapped gave an error, its `make layout`
+  stopping in the kit's PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'",
+  while fault quarter_step_on_in_cal drew its own copy at the same time. The same fault passed in
+  the CI of 73f4313.
+- Cause: the library writes each preprocessed module into the temporary folder under a fixed name
+  and deletes it after import, so two draws at once remove each other's files.
+- Fix: `make layout` and `make layout-png` give each draw its own TMPDIR. Two `make layout` run
+  together in one checkout then both ended without error.
