@@ -47,7 +47,8 @@ bvbp cvbp 0 v = v(xmac.vbp)
 
 *---- bench copies of xmno, xmpo, xmnsd and xmpt
 * Each sees its original's terminal voltages from the sources above and loads no net of the macro;
-* its drain current, in the series source, is its original's. Sizes as in ip/eu_opamp.sp.
+* its drain current, in the series source, estimates its original's (nominal device, no layout
+* parasitics). Sizes as in ip/eu_opamp.sp.
 vmno cout rno 0
 xmno rno  cgn 0    0    sg13_hv_nmos w=10u l=1u
 vmpo cout rpo 0
