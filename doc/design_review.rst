@@ -164,7 +164,8 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
        its pole out, the bound of the margin at fast, so the Miller capacitors came down from
        40 x 40 to 33 x 33 um (design note 14, attempts 4-6).
      - Rows ugf_slow_hot, ugf (codes 16 up) and pm at every corner, sign-off: 3.17 MHz at slow and 105 C (2.35 before), at least 4.01 MHz at the three corners from code 16 up, pm at least 62.3 degrees (CI of 73f4313, extracted eu_core);
-       ugf_rail (codes 2-8) open in signoff/pending (design note 21); idd at tt 381.6 uA (dacmain) against
+       ugf_rail (codes 2-8) open in signoff/pending, out of reach after three recorded attempts
+       (design note 21); idd at tt 381.6 uA (dacmain) against
        the 400 uA budget; ``make crossings`` of b1fc37d: the op-amp's UGF at least 3.77 MHz at
        every crossing.
    * - T5

@@ -21,7 +21,9 @@ set numdgt = 12
 * Above the hand-over at slow the operating points fall back to a transient one (design note 22).
 * Its default (100 ns steps over 10 us) failed at codes 238 and 247, and 10 ns steps over 100 us
 * still failed at code 255 with fault ladder_leg_one_unit, so the supplies ramp over the first 100 us.
-optran 1 1 1 10n 300u 100u
+* With the ramp, 50 and 100 ns steps both ran every code with the fault applied, 200 ns failed; 20 ns
+* steps keep a margin of five below the failing step and take about half of 10 ns's time.
+optran 1 1 1 20n 300u 100u
 *---- calibration search, then RUN with the trim found
 .include $ROOT/benches/common/sar_search.ctl
 alter vcal dc = 0

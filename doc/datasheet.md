@@ -477,7 +477,7 @@ of this edition is listed below, with its best figure.
 
 | item | state |
 |---|---|
-| ugf_rail | the buffer's unity-gain frequency at codes 2, 4 and 8 (OUT 19 to 75 mV into 10 kOhm to VSS) is 1.69 MHz at fast, code 2, against the op-amp's 3 MHz budget (loop bench, extracted core). There xmno carries its rest current below its saturation voltage, so the loop gain near the lower rail is the output stage's and not the op-amp's gm over Cc (doc/design-notes.md, note 21). One attempt is recorded. The phase margin is met at these codes, at 10 pF and at 50 pF. |
+| ugf_rail | the buffer's unity-gain frequency at codes 2, 4 and 8 (OUT 19 to 75 mV into 10 kOhm to VSS) is 1.69 MHz at fast, code 2, against the op-amp's 3 MHz budget (loop bench, extracted core). There xmno carries its rest current below its saturation voltage, so the loop gain near the lower rail is the output stage's and not the op-amp's gm over Cc (doc/design-notes.md, note 21). Out of reach after three recorded attempts: the doubled rest current gave 1.69 MHz, Miller capacitors 0.57 times as large 2.07 MHz with the phase margin at 45.5 degrees (17.3 at 50 pF), and the output devices twice as wide besides 1.73 MHz (loop bench at fast; the last two on the schematic). The phase margin is met at these codes, at 10 pF and at 50 pF, and so are the settling from code 4 and the error at the rail codes. |
 
 The buffer's unity-gain frequency from code 16 up, which sets the calibration's integration gain,
 the settling and the supply rejection, is at least 3 MHz at every corner and at slow with 105 C

@@ -316,15 +316,37 @@ are on the extracted core unless they say otherwise.
   figure that ugf_slow_hot held until then (2.35 MHz) was code 16's.
 - Cause: OUT at 19-75 mV into 10 kOhm to VSS. xmno carries its rest current with a drain voltage
   below its saturation voltage, so the output stage's gain falls towards one and the loop gain is
-  the output stage's, not the op-amp's gm over Cc. Raising the rest current lowers it further
-  (attempt 6 of note 14: 1.69 MHz at code 2, 2.24 MHz at code 4 at fast).
+  the output stage's, not the op-amp's gm over Cc. Raising the rest current hardly moves it
+  (attempt 1 below).
 - Fix: none in the circuit, since a class-AB stage into a grounded load cannot keep its gain at
   19 mV. The loop bench prints ugf_hz and a0_db over the codes from 16 up, where the op-amp's 3 MHz
   budget (the calibration's integration gain at VMID, the settling, the PSRR) applies, and codes 2,
-  4 and 8 apart as ugf_rail_hz and a0_rail_db; the row ugf_rail prints the former with no limit.
+  4 and 8 apart as ugf_rail_hz and a0_rail_db; the row ugf_rail holds the latter to 3 MHz.
   The phase margin (pm_deg) is still the worst over every code. Shown by the loop bench at tt,
   slow and fast (the committed bench, extracted eu_core: ugf_rail_hz 1.99 MHz at tt,
   2.41 at slow, 1.69 at fast and 1.74 at slow and 105 C, all at code 2).
+- Attempts: the row holds codes 2, 4 and 8 to the same 3 MHz. Attempts 2 and 3 ran on a scratch
+  clone of 9d91969 with ip/eu_opamp.sp changed, `signoff sim signoff/euptrim.toml loop --corner fast
+  --schematic --samples 0`; the unchanged clone gave ugf_rail 1.71 MHz, pm 63.0 and pm_50pf 48.6
+  degrees on that view.
+- Attempt 1: the output's rest current doubled with its class-AB stacks, with the folding mirror
+  and the 33 x 33 um capacitors of attempt 6 of note 14, drawn and extracted: 1.69 MHz at fast,
+  code 2, and 2.24 MHz at code 4 (1.51 and 2.26 MHz on the design of 07edf3a).
+- Attempt 2: Miller capacitors 25 x 25 um (from 33 x 33, 0.57 times Cc): ugf_rail 2.07 MHz, while
+  the UGF from code 16 up rose to 6.03 MHz, pm fell to 45.5 and pm_50pf to 17.3 degrees.
+- Attempt 3: 25 x 25 um with xmpo and xmno twice as wide (twice the rest current, the output pole
+  further out): ugf_rail 1.73 MHz, pm 49.7, pm_50pf 28.0 degrees.
+- Analysis: in weak inversion a MOSFET's gm/gds at a drain voltage V is (exp(V/U_T) - 1)/n, 0.6 for
+  xmno at code 2 and fast (19 mV, 105 C). With xmpo's gm at most its current over n U_T and the
+  load's 1/RL beside xmno's gds, the output stage's gain stays below about 2(exp(V/U_T) - 1)/n = 1.2
+  at code 2 (below V/(n U_T) = 0.45 with xmno off), whatever its sizes and rest current. The Miller
+  loop then crosses at most A2/(1 + A2) = 0.55 of gm/Cc, so 3 MHz at code 2 needs gm/Cc above
+  5.5 MHz at fast, 1.4 times the drawn design's; attempt 2 had 1.74 times and reached 2.07 MHz,
+  with 17 degrees at 50 pF. Nothing that leaves pm and pm_50pf met moves the figure.
+- Status: out of reach with 10 kOhm to VSS. The row stays pending with its best figure on the drawn
+  design (1.69 MHz at fast, code 2) and the three attempts as out_of_reach in
+  signoff/euptrim.toml. What the rail codes need of the loop is met there: the phase margin, the
+  settling (settle steps from code 4) and the rails' error after calibration.
 
 ## 22. The loop bench's operating points failed above the hand-over at slow
 - Seen: the loop bench at slow (extracted eu_core), first cut of the new codes: "Transient op
@@ -351,6 +373,16 @@ are on the extracted core unless they say otherwise.
   patched copy (fault applied by hand, `signoff sim ... model --corner slow --samples 0`) then ran
   all 25 codes with no failed operating point; 1 ns steps without the ramp were still stepping after
   the ramp's run had finished.
+- Seen next: the CI of be0b335 ran 2006 s, over its 30 minutes. The model bench at slow took 526 s
+  of the spec check and 778 s with fault ladder_leg_one_unit, the faults' longest run: each of its
+  three (five with the fault) fallbacks is 30000 steps of 10 ns.
+- Fix: with the ramp, longer steps. `signoff sim signoff/euptrim.toml model --corner slow --samples
+  0 -j 1` on a scratch clone of 9d91969 (extracted eu_core), with the fault applied: 50 and 100 ns
+  ran every code (268 and 197 s, model_inl 29.0 LSB, caught), 200 ns failed at a fallback. The bench
+  takes 20 ns, five times below the failing step: 291 s unpatched (model_agree 0.031, model_inl
+  0.021, model_dnl 0.038 LSB, the figures of 10 ns) and 426 s with the fault (caught as before).
+  Longer fallback steps in the loop bench were tried on its slow deck: 100 ns without the ramp
+  failed at code 252, 50 ns saved 41 of 214 s, so the loop bench keeps 10 ns.
 
 
 ## 23. A fault's layout build failed when two faults drew at once
