@@ -383,6 +383,9 @@ are on the extracted core unless they say otherwise.
   0.021, model_dnl 0.038 LSB, the figures of 10 ns) and 426 s with the fault (caught as before).
   Longer fallback steps in the loop bench were tried on its slow deck: 100 ns without the ramp
   failed at code 252, 50 ns saved 41 of 214 s, so the loop bench keeps 10 ns.
+- Shown by the CI of 449218d on a clean clone: 1669 s, passed, the spec check 1142 s (1197 s
+  before) and the faults 498 s (781 s), each of the four caught; the faults' longest run is now
+  quarter_step_on_in_cal's 60 trimdc draws.
 
 
 ## 23. A fault's layout build failed when two faults drew at once
