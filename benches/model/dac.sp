@@ -19,10 +19,9 @@ euptrim model: one draw's block figures and the whole DAC at 16 codes
 .control
 set numdgt = 12
 * Above the hand-over at slow the operating points fall back to a transient one (design note 22).
-* Its default (100 ns steps over 10 us) failed at codes 238 and 247, and 10 ns steps over 100 us
-* still failed at code 255 with fault ladder_leg_one_unit, so the supplies ramp over the first 100 us.
-* With the ramp, 50 and 100 ns steps both ran every code with the fault applied, 200 ns failed; 20 ns
-* steps keep a margin of five below the failing step and take about half of 10 ns's time.
+* It ramps the supplies over 100 us in 20 ns steps, because runs without the ramp failed at
+* codes 238, 247 and 255, and 200 ns steps failed with fault ladder_leg_one_unit. 20 ns takes half
+* the time of 10 ns.
 optran 1 1 1 20n 300u 100u
 *---- calibration search, then RUN with the trim found
 .include $ROOT/benches/common/sar_search.ctl

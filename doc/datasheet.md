@@ -481,5 +481,5 @@ of this edition is listed below, with its best figure.
 
 The buffer's unity-gain frequency from code 16 up, which sets the calibration's integration gain,
 the settling and the supply rejection, is at least 3 MHz at every corner and at slow with 105 C
-(rows ugf and ugf_slow_hot), and the op-amp's block bench gives at least 3.77 MHz at every crossing
-(doc/crossings.md, schematic).
+(rows ugf and ugf_slow_hot in the CI of 1bf35b3, extracted core), and the op-amp's block bench
+gives at least 3.77 MHz at every crossing (doc/crossings.md, schematic).
