@@ -100,16 +100,22 @@ model-linearity: layout model
 model-draws: layout model
 	$(PYTHON) scripts/model_draws.py $(CORNER) $(CORES)
 
-# eu_core's layout, drawn by one script from the kit's PCells (KLayout's Python module)
+# every drawn block, each by its own script from the kit's PCells (KLayout's Python module):
+# build/layout/CELL.gds from layout/CELL.py
 PYTHON_EXE ?= /opt/eda/bin/python3
+LEAVES := eu_core eu_ladder eu_middiv eu_comp eu_calsw eu_bias eu_lsup eu_lsdown
 # The kit's PCell library writes preprocessed modules into the temporary folder under fixed names
 # and deletes them, so two draws at once (the faults' builds) race: each draw gets its own folder.
-layout:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds; \
-	status=$$?; rm -rf $$tmp; exit $$status
+define draw
+tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/$(1).py build/layout/$(1).gds $(2); \
+status=$$?; rm -rf $$tmp; exit $$status
+endef
+.PHONY: $(LEAVES:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds)
+$(LEAVES:%=build/layout/%.gds): build/layout/%.gds:
+	$(call draw,$*)
 layout-png:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/eu_core.py build/layout/eu_core.gds --png doc/eu_core_layout.png; \
-	status=$$?; rm -rf $$tmp; exit $$status
+	$(call draw,eu_core,--png doc/eu_core_layout.png)
 
 # both configurations run, and either's failure fails the target
 signoff: rtl layout model

@@ -61,16 +61,19 @@ WIDE_SPACE_RULES = [
     ("tm2_wide_space",   [TOPMETAL2],                       5.0,  50.0, 5.00),
 ]
 
-# name, device, finger W (um, None for any), L (um), fingers told apart by ("gate", the two gate
-# nets) or by "drain". The replica's 10u devices may be drawn as split fingers, and its gate nets
-# alone tell it from the P pair.
-CENTROID_GROUPS = [
-    ("p_pair",         "pmos", 10.0, 4.0, ("gate", ("inp", "inn"))),
-    ("replica_pair",   "pmos", None, 4.0, ("gate", ("vmid", "vtrim"))),
-    ("n_pair",         "nmos", 11.0, 7.0, ("gate", ("inp", "inn"))),
-    ("folding_mirror", "nmos",  9.0, 6.0, ("drain", None)),
-    ("top_sources",    "pmos", 50.0, 5.0, ("drain", None)),
-]
+# Matched groups of each drawn cell: name, device, finger W (um, None for any), L (um), fingers
+# told apart by ("gate", the two gate nets) or by "drain". The replica's 10u devices may be drawn as
+# split fingers, and its gate nets alone tell it from the P pair. A cell with no entry has no
+# matched group.
+CENTROID_GROUPS = {
+    "eu_core": [
+        ("p_pair",         "pmos", 10.0, 4.0, ("gate", ("inp", "inn"))),
+        ("replica_pair",   "pmos", None, 4.0, ("gate", ("vmid", "vtrim"))),
+        ("n_pair",         "nmos", 11.0, 7.0, ("gate", ("inp", "inn"))),
+        ("folding_mirror", "nmos",  9.0, 6.0, ("drain", None)),
+        ("top_sources",    "pmos", 50.0, 5.0, ("drain", None)),
+    ],
+}
 
 # LVS holds sizes to 1%, so a finger is of a group's size within that
 SIZE_TOLERANCE = 0.01
@@ -462,10 +465,13 @@ def centroid(side):
 def centroid_distances(layout, top, netlist=None):
     """Distance between the gate-area centroids of each group's two nets. With a netlist, each
     side's total gate width must also agree with it, so no finger escapes the extraction."""
+    groups = CENTROID_GROUPS.get(top.name, [])
+    if not groups:
+        return {}
     fingers = layout_fingers(layout, top)
     reference = netlist_fingers(netlist, top.name) if netlist else None
     figures = {}
-    for group, kind, width_um, length_um, (key, names) in CENTROID_GROUPS:
+    for group, kind, width_um, length_um, (key, names) in groups:
         sides = group_sides(fingers, group, kind, width_um, length_um, key, names)
         if reference is not None:
             drawn = [total_width(side) for side in sides]
