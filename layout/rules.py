@@ -75,6 +75,20 @@ CENTROID_GROUPS = {
     ],
 }
 
+# Mirror-symmetric groups: each pair's two sides are mirror images about the vertical axis through
+# the first group's midpoint; "cross" finds a cross-coupled pair (each gate on the other's drain).
+# The figure is the largest distance between one side's gate centroid and the other side's mirrored.
+MIRROR_GROUPS = {
+    "eu_comp": ("mirror_comp_um", [
+        ("input_pair", "nmos", None, 1.0,  ("gate", ("inp", "inn"))),
+        ("latch_nmos", "nmos", None, 0.45, ("cross", None)),
+        ("latch_pmos", "pmos", None, 0.4,  ("cross", None)),
+    ]),
+}
+
+# rppd's sheet resistance (Ohm/sq), which only names the devices' values here
+RPPD_SHEET_OHM = 260.0
+
 # LVS holds sizes to 1%, so a finger is of a group's size within that
 SIZE_TOLERANCE = 0.01
 
@@ -240,6 +254,12 @@ def extract(layout, top):
                         {"SD": nsd_fet, "G": ngate_hv, "W": pwell,
                          "tS": nsd_fet, "tD": nsd_fet, "tG": poly_con, "tW": pwell})
 
+    # rppd: the body is PolyRes, its heads the poly outside it
+    rppd_body = get(POLYRES) & psd
+    l2n.register(rppd_body, "rppd_body")
+    l2n.extract_devices(db.DeviceExtractorResistor("rppd", RPPD_SHEET_OHM),
+                        {"R": rppd_body, "C": poly_con, "tA": poly_con, "tB": poly_con})
+
     # connectivity as in the kit's LVS deck
     for region in layers.values():
         l2n.connect(region)
@@ -299,31 +319,75 @@ def polygon_centroid(polygon):
     return abs(area2) / 2, sum_x / (3 * area2), sum_y / (3 * area2)
 
 
-def layout_fingers(layout, top):
+def shape_centroid(l2n, terminal_ref):
+    area = 0.0
+    moment_x = 0.0
+    moment_y = 0.0
+    for region in l2n.shapes_of_terminal(terminal_ref).values():
+        for polygon in region.merged().each():
+            part, x, y = polygon_centroid(polygon)
+            area += part
+            moment_x += part * x
+            moment_y += part * y
+    return area, (moment_x / area if area else 0.0), (moment_y / area if area else 0.0)
+
+
+def net_names(net):
+    return {name.strip() for name in net.name.split(",")} if net.name else set()
+
+
+class Body:
+    """One resistor unit: the nets of its two ends, their names, and where its body lies."""
+
+    def __init__(self, ends, names, area, x, y):
+        self.ends = ends
+        self.names = names
+        self.area = area
+        self.x = x
+        self.y = y
+
+    def other(self, net):
+        return self.ends[1] if self.ends[0] == net else self.ends[0]
+
+
+def layout_devices(layout, top):
+    """The MOS fingers and rppd bodies of the top cell, and for each net the number of MOS
+    terminals on it."""
     l2n, circuit = extract(layout, top)
-    fingers = []
+    fingers, bodies, mos_terminals = [], [], {}
     for device in circuit.each_device():
+        kind = device.device_class().name
         terminal = device.device_class().terminal_id
+        if kind == "rppd":
+            ends = [device.net_for_terminal(terminal(name)) for name in ("A", "B")]
+            if any(net is None for net in ends):
+                raise RulesError(f"resistor {device.expanded_name()} has an unconnected end")
+            # a straight unit's body lies midway between its two heads
+            heads = [shape_centroid(l2n, device.terminal_ref(terminal(name))) for name in ("A", "B")]
+            if any(head[0] <= 0 for head in heads):
+                raise RulesError(f"resistor {device.expanded_name()} has no head shape")
+            x, y = (heads[0][1] + heads[1][1]) / 2, (heads[0][2] + heads[1][2]) / 2
+            area = device.parameter("W") * device.parameter("L")
+            bodies.append(Body((ends[0].cluster_id, ends[1].cluster_id),
+                               (net_names(ends[0]), net_names(ends[1])), area, x, y))
+            continue
         nets = [device.net_for_terminal(terminal(name)) for name in ("S", "D", "G")]
         if any(net is None for net in nets):
             raise RulesError(f"device {device.expanded_name()} has an unconnected terminal")
-        area = 0.0
-        moment_x = 0.0
-        moment_y = 0.0
-        for region in l2n.shapes_of_terminal(device.terminal_ref(terminal("G"))).values():
-            for polygon in region.merged().each():
-                part, x, y = polygon_centroid(polygon)
-                area += part
-                moment_x += part * x
-                moment_y += part * y
+        for net in nets:
+            mos_terminals[net.cluster_id] = mos_terminals.get(net.cluster_id, 0) + 1
+        area, x, y = shape_centroid(l2n, device.terminal_ref(terminal("G")))
         if area <= 0:
             raise RulesError(f"device {device.expanded_name()} has no gate shape")
         source, drain, gate = nets
-        names = {name.strip() for name in gate.name.split(",")} if gate.name else set()
-        fingers.append(Finger(device.device_class().name.split("_")[-1], device.parameter("W"),
-                              device.parameter("L"), source.cluster_id, drain.cluster_id,
-                              gate.cluster_id, names, area, moment_x / area, moment_y / area))
-    return fingers
+        fingers.append(Finger(kind.split("_")[-1], device.parameter("W"), device.parameter("L"),
+                              source.cluster_id, drain.cluster_id, gate.cluster_id, net_names(gate),
+                              area, x, y))
+    return fingers, bodies, mos_terminals
+
+
+def layout_fingers(layout, top):
+    return layout_devices(layout, top)[0]
 
 
 #==================================================================================================
@@ -443,6 +507,19 @@ def sides_by_drain(fingers, group):
     return sorted(sides.values(), key=total_width)
 
 
+def sides_by_cross(fingers, group):
+    # A finger of a cross-coupled pair has its gate on a partner's drain and its drain on the
+    # partner's gate; the two sides are told apart by their drains.
+    crossed = [f for f in fingers if f.source != f.drain
+               and any(g.gate == f.drain and g.drain == f.gate for g in fingers)]
+    sides = {}
+    for f in crossed:
+        sides.setdefault(f.drain, []).append(f)
+    if len(sides) != 2:
+        raise RulesError(f"{group}: {len(sides)} cross-coupled drain nets, not two")
+    return sorted(sides.values(), key=lambda side: min(f.drain for f in side))
+
+
 def total_width(side):
     return sum(f.width_um for f in side)
 
@@ -454,6 +531,8 @@ def group_sides(fingers, group, kind, width_um, length_um, key, names):
         raise RulesError(f"{group}: no {kind} fingers of {size}")
     if key == "gate":
         return sides_by_gate(found, names, group)
+    if key == "cross":
+        return sides_by_cross(found, group)
     return sides_by_drain(found, group)
 
 
@@ -472,15 +551,131 @@ def centroid_distances(layout, top, netlist=None):
     reference = netlist_fingers(netlist, top.name) if netlist else None
     figures = {}
     for group, kind, width_um, length_um, (key, names) in groups:
-        sides = group_sides(fingers, group, kind, width_um, length_um, key, names)
-        if reference is not None:
-            drawn = [total_width(side) for side in sides]
-            expected = [total_width(side) for side in group_sides(reference, group, kind, width_um, length_um, key, names)]
-            if any(abs(a - b) > SIZE_TOLERANCE * b for a, b in zip(drawn, expected)):
-                raise RulesError(f"{group}: gate widths {drawn} um a side in the GDS, {expected} in {netlist}")
+        sides = checked_sides(fingers, reference, netlist, group, kind, width_um, length_um, key, names)
         (xa, ya), (xb, yb) = centroid(sides[0]), centroid(sides[1])
         figures[f"centroid_{group}_um"] = math.hypot(xa - xb, ya - yb) * layout.dbu
     return figures
+
+
+def checked_sides(fingers, reference, netlist, group, kind, width_um, length_um, key, names):
+    sides = group_sides(fingers, group, kind, width_um, length_um, key, names)
+    if reference is not None:
+        # a cross-coupled pair's sides have no names to order them by
+        order = sorted if key == "cross" else list
+        drawn = order(total_width(side) for side in sides)
+        expected = order(total_width(side) for side in group_sides(reference, group, kind, width_um, length_um, key, names))
+        if any(abs(a - b) > SIZE_TOLERANCE * b for a, b in zip(drawn, expected)):
+            raise RulesError(f"{group}: gate widths {drawn} um a side in the GDS, {expected} in {netlist}")
+    return sides
+
+
+def mirror_distances(layout, top, netlist=None):
+    """The mirror figure of the cell's mirror-symmetric groups: the largest distance between one
+    side's gate-area centroid and the other side's mirrored about the first group's axis."""
+    if top.name not in MIRROR_GROUPS:
+        return {}
+    figure, groups = MIRROR_GROUPS[top.name]
+    fingers = layout_fingers(layout, top)
+    reference = netlist_fingers(netlist, top.name) if netlist else None
+    axis = None
+    worst = 0.0
+    for group, kind, width_um, length_um, (key, names) in groups:
+        sides = checked_sides(fingers, reference, netlist, group, kind, width_um, length_um, key, names)
+        (xa, ya), (xb, yb) = centroid(sides[0]), centroid(sides[1])
+        if axis is None:
+            axis = (xa + xb) / 2
+        worst = max(worst, math.hypot(xa - (2 * axis - xb), ya - yb) * layout.dbu)
+    return {figure: worst}
+
+
+#==================================================================================================
+# Resistor arrays
+#==================================================================================================
+def bodies_by_net(bodies):
+    by_net = {}
+    for body in bodies:
+        for net in set(body.ends):
+            by_net.setdefault(net, []).append(body)
+    return by_net
+
+
+def net_named(bodies, name, cell):
+    found = {net for body in bodies for net, names in zip(body.ends, body.names) if name in names}
+    if len(found) != 1:
+        raise RulesError(f"{cell}: {len(found)} resistor nets labelled {name}, not one")
+    return found.pop()
+
+
+def body_centroid(bodies):
+    area = sum(b.area for b in bodies)
+    return sum(b.area * b.x for b in bodies) / area, sum(b.area * b.y for b in bodies) / area
+
+
+def distance_um(layout, a, b):
+    return math.hypot(a[0] - b[0], a[1] - b[1]) * layout.dbu
+
+
+def ladder_legs(bodies, mos_terminals, count):
+    """The 2R legs of the top bits, walked from vlad: at each series node the leg is the path of
+    units through nodes that touch two units and nothing else, ending on the leg's switches; the
+    other unit leads to the next series node."""
+    by_net = bodies_by_net(bodies)
+    node = net_named(bodies, "vlad", "eu_ladder")
+    legs, arrived = [], None
+    for bit in range(count):
+        found_legs, found_series = [], []
+        for body in by_net.get(node, []):
+            if body is arrived:
+                continue
+            path, end = [body], body.other(node)
+            while mos_terminals.get(end, 0) == 0 and len(by_net.get(end, [])) == 2 and len(path) <= len(bodies):
+                body = next(b for b in by_net[end] if b is not path[-1])
+                path.append(body)
+                end = body.other(end)
+            (found_legs if mos_terminals.get(end, 0) else found_series).append((path, end))
+        if len(found_legs) != 1 or len(found_series) != 1:
+            raise RulesError(f"eu_ladder: {len(found_legs)} legs and {len(found_series)} series units "
+                             f"at the series node of the bit {7 - bit}, not one each")
+        legs.append(found_legs[0][0])
+        arrived, node = found_series[0][0][-1], found_series[0][1]
+    return legs
+
+
+def divider_chain(bodies, start, stop, used):
+    """The units in series from net start to net stop, each node on the way touching two units."""
+    by_net = bodies_by_net(bodies)
+    chain, node = [], start
+    while node != stop:
+        onward = [b for b in by_net.get(node, []) if id(b) not in used and b.other(node) != node]
+        if len(onward) != 1 or len(chain) > len(bodies):
+            raise RulesError(f"eu_middiv: {len(onward)} units lead on from a node of the chain, not one")
+        used.add(id(onward[0]))
+        chain.append(onward[0])
+        node = onward[0].other(node)
+    return chain
+
+
+def resistor_figures(layout, top):
+    """Centroids of the matched resistor groups: the ladder's three MSB legs against its array, and
+    the divider's two halves against each other and its dV unit against its array."""
+    if top.name not in ("eu_ladder", "eu_middiv"):
+        return {}
+    _, bodies, mos_terminals = layout_devices(layout, top)
+    if not bodies:
+        raise RulesError(f"{top.name}: no rppd units found")
+    centre = body_centroid(bodies)
+    if top.name == "eu_ladder":
+        legs = ladder_legs(bodies, mos_terminals, 3)
+        return {"centroid_msb_legs_um": max(distance_um(layout, body_centroid(leg), centre) for leg in legs)}
+    vref, vmid, vtrim, vss = (net_named(bodies, name, "eu_middiv") for name in ("vref", "vmid", "vtrim", "vss"))
+    used = set()
+    upper = divider_chain(bodies, vref, vmid, used)
+    lower = divider_chain(bodies, vmid, vss, used)
+    unit = [b for b in bodies if set(b.ends) == {vmid, vtrim}]
+    if len(unit) != 1:
+        raise RulesError(f"eu_middiv: {len(unit)} units between vmid and vtrim, not one")
+    return {"centroid_divider_halves_um": distance_um(layout, body_centroid(upper), body_centroid(lower)),
+            "centroid_dv_unit_um": distance_um(layout, (unit[0].x, unit[0].y), centre)}
 
 
 #==================================================================================================
@@ -492,6 +687,8 @@ def measure(path, top_name, netlist=None):
     for name, metals, width_um, run_um, space_um in WIDE_SPACE_RULES:
         figures[name] = wide_space_count(layout, top, metals, width_um, run_um, space_um)
     figures.update(centroid_distances(layout, top, netlist))
+    figures.update(mirror_distances(layout, top, netlist))
+    figures.update(resistor_figures(layout, top))
     return figures
 
 

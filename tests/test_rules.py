@@ -383,6 +383,208 @@ def centroids_with(drawing, netlist):
 
 
 #==================================================================================================
+# Mirror-symmetric groups
+#==================================================================================================
+def crossed_pair(drawing, kind, x_left, x_right, y, nets):
+    """Two fingers, each gate on the other's drain (Metal2 buses at y + 10 and y + 12): nets are the
+    two drain names; the left finger's drain is nets[0]."""
+    length, width = (0.45, 2) if kind == "nmos" else (0.4, 2)
+    buses = {nets[0]: y + 10, nets[1]: y + 12}
+    for x, drain, gate in ((x_left, nets[0], nets[1]), (x_right, nets[1], nets[0])):
+        # the gate's riser no wider than the gate, so that L stays the drawn one
+        finger(drawing, kind, x, y, width, length, source_to=y - 2, drain_to=buses[drain])
+        gate_x, riser_top = x + SD + length / 2, buses[gate] - 1.5
+        drawing.box(rules.GATPOLY, x + SD, y + width, x + SD + length, riser_top + 0.3)
+        drawing.contact(gate_x, riser_top)
+        drawing.box(rules.METAL1, gate_x - 0.2, riser_top, gate_x + 0.2, buses[gate])
+        drawing.via1(gate_x, buses[gate])
+        drawing.via1(x + 1.5 * SD + length, buses[drain])
+    for name, bus_y in buses.items():
+        bus(drawing, rules.METAL2, name, bus_y, min(x_left, x_right) - 1, max(x_left, x_right) + 4)
+    bus(drawing, rules.METAL1, "", y - 2, min(x_left, x_right) - 1, max(x_left, x_right) + 4)
+
+
+def comparator(latch_shift=0.0, pair_shift=0.0):
+    """An input pair mirrored about x = 10.5 and two cross-coupled latch pairs; latch_shift moves the
+    nmos latch's right finger, pair_shift the inn finger up."""
+    drawing = Drawing("eu_comp")
+    for x, y, name in ((5, 0, "inp"), (13, pair_shift, "inn")):
+        finger(drawing, "nmos", x, y, 6, 1, gate_to=y - 3, source_to=y + 8, drain_to=y + 9)
+        bus(drawing, rules.METAL1, name, y - 3, x - 1, x + 4)
+    # the pair's gates lie at x = 6.5 and 14.5, so the axis is x = 10.5
+    crossed_pair(drawing, "nmos", 6.5, 12.05 + latch_shift, 20, ("o1", "o2"))
+    crossed_pair(drawing, "pmos", 6.5, 12.1, 40, ("p1", "p2"))
+    return drawing
+
+
+def mirror(drawing):
+    return rules.mirror_distances(drawing.layout, drawing.top)["mirror_comp_um"]
+
+
+def test_mirror_symmetric_comparator():
+    assert mirror(comparator()) == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift", [0.5, -1.0])
+def test_mirror_moved_latch_finger(shift):
+    assert mirror(comparator(latch_shift=shift)) == pytest.approx(abs(shift), abs=1e-3)
+
+
+def test_mirror_pair_off_level():
+    assert mirror(comparator(pair_shift=0.7)) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_mirror_needs_a_cross_coupled_pair():
+    drawing = Drawing("eu_comp")
+    for x, name in ((5, "inp"), (13, "inn")):
+        finger(drawing, "nmos", x, 0, 6, 1, gate_to=-3, source_to=8, drain_to=9)
+        bus(drawing, rules.METAL1, name, -3, x - 1, x + 4)
+    with pytest.raises(rules.RulesError, match="latch_nmos"):
+        mirror(drawing)
+
+
+def test_mirror_only_for_listed_cells():
+    assert rules.mirror_distances(core().layout, core().top) == {}
+
+
+#==================================================================================================
+# Resistor arrays
+#==================================================================================================
+UNIT_PITCH = 4.0
+UNIT_LENGTH = 14.0
+
+
+def resistor_row(drawing, units, buses):
+    """Vertical rppd units side by side, left to right: units is a list of (bottom net, top net).
+    Each head reaches its net's Metal2 bus (below the row for bottom heads, above for top heads)
+    through its own Metal1 column; buses maps a net to its bus's y."""
+    for k, (bottom, top) in enumerate(units):
+        x = k * UNIT_PITCH
+        drawing.box(rules.POLYRES, x, 0, x + 2, UNIT_LENGTH)
+        drawing.box(rules.PSD, x - 0.2, -0.6, x + 2.2, UNIT_LENGTH + 0.6)
+        # each end's column at its own x, so that a column passing the other head touches nothing
+        for net, y0, y1, xc in ((bottom, -0.43, 0, x + 0.5), (top, UNIT_LENGTH, UNIT_LENGTH + 0.43, x + 1.5)):
+            drawing.box(rules.GATPOLY, x, y0, x + 2, y1)
+            yc = (y0 + y1) / 2
+            drawing.box(rules.CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+            yb = buses[net]
+            drawing.box(rules.METAL1, xc - 0.2, min(yb, yc) - 0.2, xc + 0.2, max(yb, yc) + 0.2)
+            drawing.via1(xc, yb)
+    for net, yb in buses.items():
+        bus(drawing, rules.METAL2, net if not net.startswith("_") else "", yb, -2, len(units) * UNIT_PITCH + 2)
+
+
+def switch(drawing, x, y, drain_y):
+    finger(drawing, "nmos", x, y, 2, 0.45, gate_to=y - 3, source_to=y - 1.5, drain_to=drain_y)
+    drawing.via1(x + 1.5 * SD + 0.45, drain_y)
+
+
+# the three MSB legs of a ladder: leg k is s_k - m_k - n_k (units a, b), series units n_(k-1) - n_k;
+# n7 is vlad, n4 the end of the walk
+LADDER_UNITS = {
+    "d": ("_vss", "_vss"),
+    "7a": ("_s7", "_m7"), "7b": ("_m7", "vlad"), "7s": ("_n6", "vlad"),
+    "6a": ("_s6", "_m6"), "6b": ("_m6", "_n6"), "6s": ("_n5", "_n6"),
+    "5a": ("_s5", "_m5"), "5b": ("_m5", "_n5"), "5s": ("_n4", "_n5"),
+}
+LADDER_CENTRED = ["d", "6s", "5a", "6a", "7a", "7s", "7b", "6b", "5b", "5s", "d"]
+
+
+def ladder(order=LADDER_CENTRED, one_unit_leg=False):
+    drawing = Drawing("eu_ladder")
+    units = [LADDER_UNITS[name] for name in order]
+    if one_unit_leg:
+        units = [("_s6", "_n6") if name == "6a" else ("_x", "_x") if name == "6b" else LADDER_UNITS[name]
+                 for name in order]
+    nets = sorted({net for unit in units for net in unit})
+    buses = {net: (-3 - 1.5 * k if net.startswith(("_s", "_n4", "_vss", "_x")) else UNIT_LENGTH + 3 + 1.5 * k)
+             for k, net in enumerate(nets)}
+    resistor_row(drawing, units, buses)
+    for k, net in enumerate(("_s7", "_s6", "_s5")):
+        switch(drawing, 10 * k, -40, buses[net])
+    tie(drawing, -10, -45, -9, 40)
+    return drawing
+
+
+def resistors(drawing):
+    return rules.resistor_figures(drawing.layout, drawing.top)
+
+
+def test_ladder_legs_about_the_centre():
+    assert resistors(ladder())["centroid_msb_legs_um"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order, moved", [
+    # 7a and 6a exchanged: legs 7 and 6 each half a pitch off
+    (["d", "6s", "5a", "7a", "6a", "7s", "7b", "6b", "5b", "5s", "d"], 0.5),
+    # 7a and 5s exchanged: leg 7 two and a half pitches off
+    (["d", "6s", "5a", "6a", "5s", "7s", "7b", "6b", "5b", "7a", "d"], 2.5),
+])
+def test_ladder_leg_moved_off_the_centre(order, moved):
+    assert resistors(ladder(order))["centroid_msb_legs_um"] == pytest.approx(moved * UNIT_PITCH, abs=1e-3)
+
+
+def test_ladder_one_unit_leg_still_walked():
+    # a leg of one unit ends on its switch as well; its centroid is that unit's, two pitches off
+    figure = resistors(ladder(one_unit_leg=True))["centroid_msb_legs_um"]
+    assert figure == pytest.approx(2 * UNIT_PITCH, abs=1e-3)
+
+
+def test_ladder_needs_vlad():
+    drawing = ladder()
+    label_layer = drawing.layout.layer(rules.METAL2[0], 25)
+    for shape in list(drawing.top.shapes(label_layer).each()):
+        if shape.text_string == "vlad":
+            drawing.top.shapes(label_layer).erase(shape)
+    with pytest.raises(rules.RulesError, match="vlad"):
+        resistors(drawing)
+
+
+def divider(order):
+    """A divider chain vref - a - vmid - vtrim - b - vss of units named by order's letters:
+    U upper (vref to vmid), T the dV unit, L lower (vtrim to vss), D a dummy on vss."""
+    drawing = Drawing("eu_middiv")
+    upper = [f"_u{k}" for k in range(order.count("U") + 1)]
+    lower = [f"_l{k}" for k in range(order.count("L") + 1)]
+    upper[0], upper[-1], lower[0], lower[-1] = "vref", "vmid", "vtrim", "vss"
+    units, u, l = [], 0, 0
+    for letter in order:
+        if letter == "U":
+            units.append((upper[u], upper[u + 1]))
+            u += 1
+        elif letter == "L":
+            units.append((lower[l], lower[l + 1]))
+            l += 1
+        elif letter == "T":
+            units.append(("vmid", "vtrim"))
+        else:
+            units.append(("vss", "vss"))
+    nets = sorted({net for unit in units for net in unit})
+    resistor_row(drawing, units, {net: UNIT_LENGTH + 3 + 1.5 * k for k, net in enumerate(nets)})
+    return drawing
+
+
+@pytest.mark.parametrize("order, halves, unit", [
+    ("DUULTLUUD", 0.0, 0.0),
+    ("DUUULTLLD", 3.5 * UNIT_PITCH, 1.0 * UNIT_PITCH),
+    ("DUULLTUUD", 0.0, 1.0 * UNIT_PITCH),
+])
+def test_divider_centroids(order, halves, unit):
+    figures = resistors(divider(order))
+    assert figures["centroid_divider_halves_um"] == pytest.approx(halves, abs=1e-3)
+    assert figures["centroid_dv_unit_um"] == pytest.approx(unit, abs=1e-3)
+
+
+def test_divider_needs_a_dv_unit():
+    with pytest.raises(rules.RulesError, match="eu_middiv"):
+        resistors(divider("DUULLUUD"))
+
+
+def test_resistors_only_for_listed_cells():
+    assert resistors(core()) == {}
+
+
+#==================================================================================================
 # Command
 #==================================================================================================
 def run(*args, netlist=None):
