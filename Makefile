@@ -117,12 +117,10 @@ $(LEAVES:%=build/layout/%.gds): build/layout/%.gds:
 layout-png:
 	$(call draw,eu_core,--png doc/eu_core_layout.png)
 
-# both configurations run, and either's failure fails the target
+# every configuration: the whole DAC's on every core, the drawn blocks' own beside it; any
+# configuration's failure fails the target, and each one's time is printed
 signoff: rtl layout model
-	status=0; \
-	signoff run signoff/eu_core.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
-	exit $$status
+	bash scripts/signoff_all.sh euptrim $(LEAVES)
 
 check: setup rtl benches layout test signoff
 
