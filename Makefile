@@ -114,8 +114,10 @@ endef
 layout: $(LEAVES:%=build/layout/%.gds)
 $(LEAVES:%=build/layout/%.gds): build/layout/%.gds:
 	$(call draw,$*)
-layout-png:
+# the datasheet's pictures: eu_core alone, and every block at one scale with the size table
+layout-png: layout
 	$(call draw,eu_core,--png doc/eu_core_layout.png)
+	$(PYTHON_EXE) layout/picture.py doc/blocks_layout.png $(LEAVES:%=build/layout/%.gds) --datasheet doc/datasheet.md
 
 # every configuration: the whole DAC's on every core, the drawn blocks' own beside it; any
 # configuration's failure fails the target, and each one's time is printed

@@ -35,6 +35,16 @@ def limit(r):
     return text + (" (stretch)" if r.get("stretch") else "")
 
 
+def extraction(cells):
+    """The source of a bench whose cells were read: every block extracted, or which ones were."""
+    extracted = sorted(name for name, mark in cells.items() if mark)
+    if extracted and len(extracted) == len(cells):
+        return "every block extracted"
+    if not extracted:
+        return "schematic"
+    return ", ".join(extracted) + " extracted, other blocks schematic"
+
+
 def main(run):
     run = Path(run)
     report = json.loads((run / "report.json").read_text())
@@ -52,9 +62,12 @@ def main(run):
     repo = run.resolve().parents[2]
     commit = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    # signoff names a run "schematic" when any block came from SPICE; a bench whose cells carry the
-    # extracted eu_core is named for both
-    drawn = {d.parent.parent.name for d in (run / "spec").glob("*/*/cells.spice") if "extracted by Magic" in d.read_text()}
+    # signoff names a run "schematic" when any block came from SPICE, so each bench's source is
+    # named from the headers of the cells it simulated ("* NAME, extracted by Magic" or "* NAME")
+    drawn = {}
+    for cells in (run / "spec").glob("*/*/cells.spice"):
+        heads = re.findall(r"^\* (\w+)(, extracted by Magic)?$", cells.read_text(), re.M)
+        drawn.setdefault(cells.parent.parent.name, {}).update({name: bool(mark) for name, mark in heads})
     sources = {}
     with open(run / "spec" / "values.csv", newline="") as f:
         for v in csv.DictReader(f):
@@ -66,8 +79,8 @@ def main(run):
         "signoff's own text: the worst figure, its corner (sample N: mismatch draw N) and the source",
         "(schematic, extracted layout, model; RTL or routed layout for the logic's commands). signoff's",
         "text says \"on the schematic\" whenever a block of the run came from SPICE; the source column",
-        "names the extracted eu_core where the bench's netlist held it, and the model's rows compare the",
-        "model with those transistors. A row marked open stands in signoff/pending.",
+        "names the blocks that the bench simulated from their extracted layouts, and the model's rows",
+        "compare the model with those transistors. A row marked open stands in signoff/pending.",
         "",
         "| row | figure (bench.name) | limit | source | status (signoff) |",
         "|---|---|---|---|---|",
@@ -80,7 +93,7 @@ def main(run):
         if src == "configured":
             src = COMMANDS.get(bench, "command")
         elif src == "schematic" and bench in drawn:
-            src = "eu_core extracted, other blocks schematic"
+            src = extraction(drawn[bench])
             if bench == "model":
                 src = "model against " + src
         if name in pending:
