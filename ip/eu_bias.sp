@@ -22,10 +22,4 @@ xmb7 vbnc vbnc vss vss sg13_hv_nmos w=2u l=16.7u as=0.68p ad=0.68p ps=4.68u  pd=
 *---- itref
 * one unit, 10 uA; at vdd 3.0 V and 2.2 V on the replica's tail, Vsd 0.8 V against Vdsat 0.2 V
 xmb8 itref vbp vdd vdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-*---- wire loads
-xcw2 vbp   vss cparasitic c=10f
-xcw3 vbpc  vss cparasitic c=10f
-xcw4 vbnc  vss cparasitic c=10f
-xcw5 itref vss cparasitic c=10f
-xcw6 ibias vss cparasitic c=10f
 .ends eu_bias

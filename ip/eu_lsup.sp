@@ -22,8 +22,4 @@ xmn3 out  xl vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmp3 out  xl vdd vdd sg13_hv_pmos w=4u l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn4 outb xh vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp4 outb xh vdd vdd sg13_hv_pmos w=4u l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-*---- wire loads
-xcw1 xl  vss cparasitic c=2f
-xcw2 xh  vss cparasitic c=2f
-xcw3 inb vss cparasitic c=2f
 .ends eu_lsup

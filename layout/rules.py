@@ -681,6 +681,18 @@ def resistor_figures(layout, top):
 #==================================================================================================
 # Command
 #==================================================================================================
+def devices_agree(layout, top, netlist):
+    """The GDS's hv MOS against the netlist's: the same total gate width of each kind within LVS's
+    1%, so the figures come from the cell that the netlist describes."""
+    drawn = layout_fingers(layout, top)
+    listed = netlist_fingers(netlist, top.name)
+    for kind in ("nmos", "pmos"):
+        a = sum(f.width_um for f in drawn if f.kind == kind)
+        b = sum(f.width_um for f in listed if f.kind == kind)
+        if abs(a - b) > SIZE_TOLERANCE * max(a, b):
+            raise RulesError(f"{top.name}: {a:g} um of hv {kind} gates in the GDS, {b:g} um in {netlist}")
+
+
 def measure(path, top_name, netlist=None):
     layout, top = load(path, top_name)
     figures = {"lub_max_um": lub_max_um(layout, top)}
@@ -689,6 +701,8 @@ def measure(path, top_name, netlist=None):
     figures.update(centroid_distances(layout, top, netlist))
     figures.update(mirror_distances(layout, top, netlist))
     figures.update(resistor_figures(layout, top))
+    if netlist:
+        devices_agree(layout, top, netlist)
     return figures
 
 

@@ -414,6 +414,7 @@ def comparator(latch_shift=0.0, pair_shift=0.0):
     # the pair's gates lie at x = 6.5 and 14.5, so the axis is x = 10.5
     crossed_pair(drawing, "nmos", 6.5, 12.05 + latch_shift, 20, ("o1", "o2"))
     crossed_pair(drawing, "pmos", 6.5, 12.1, 40, ("p1", "p2"))
+    tie(drawing, 0, -5, 1, 30)
     return drawing
 
 
@@ -441,6 +442,38 @@ def test_mirror_needs_a_cross_coupled_pair():
         bus(drawing, rules.METAL1, name, -3, x - 1, x + 4)
     with pytest.raises(rules.RulesError, match="latch_nmos"):
         mirror(drawing)
+
+
+COMP_NETLIST = """* the devices of comparator()
+.subckt eu_comp inp inn vss
+xm1 x1 inp t vss sg13_hv_nmos w=6u l=1u
+xm2 x2 inn t vss sg13_hv_nmos w=6u l=1u
+xm3 o1 o2 x1 vss sg13_hv_nmos w=2u l=0.45u
+xm4 o2 o1 x2 vss sg13_hv_nmos w=2u l=0.45u
+xm5 p1 p2 vdd vdd sg13_hv_pmos w=2u l=0.4u
+xm6 p2 p1 vdd vdd sg13_hv_pmos w=2u l=0.4u
+{extra}
+.ends eu_comp
+"""
+
+
+# a device of the netlist that the GDS lacks, outside every group
+@pytest.mark.parametrize("extra, agrees", [("", True), ("xm7 y q vss vss sg13_hv_nmos w=1u l=0.45u", False)])
+def test_command_checks_the_netlist_devices(tmp_path, extra, agrees):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COMP_NETLIST.format(extra=extra))
+    code, figures, error = run(comparator().write(tmp_path / "eu_comp.gds"), netlist=netlist)
+    if agrees:
+        assert code == 0 and figures["mirror_comp_um"] == pytest.approx(0, abs=1e-3)
+    else:
+        assert code != 0 and not figures and "hv nmos" in error
+
+
+def test_command_fails_on_a_netlist_without_the_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COMP_NETLIST.format(extra="").replace("eu_comp", "eu_other"))
+    code, figures, error = run(comparator().write(tmp_path / "eu_comp.gds"), netlist=netlist)
+    assert code != 0 and not figures and "no subcircuit eu_comp" in error
 
 
 def test_mirror_only_for_listed_cells():

@@ -1,0 +1,61 @@
+euptrim bias: eu_bias alone, its VDD current and its outputs into the gates that they drive
+*==================================================================================================
+* bias.sp  bias block currents and voltages
+*==================================================================================================
+
+*---- supplies
+* eu_bias has its own VDD source, so its current stands apart from the loads' channel currents.
+vvdd vdd 0 pwl(0 0 2u {vdd})
+vvddl vddl 0 pwl(0 0 2u {vdd})
+vibs ibs 0 pwl(0 0 2u {vdd})
+iib ibs ibias 10u
+rib ibs ibias 10meg
+cib ibs ibias 1p
+
+*---- block
+xdut ibias vbp vbpc vbnc itref vdd 0 eu_bias
+
+*---- replica tail
+vtail itref 0 pwl(0 0 2u 2.2)
+
+*---- loads: the gates that each output drives in eu_core
+* Terminals sit at the op-amp's operating point at mid-scale (tt: pl 0.38 V below VDD, na and gp
+* 1.1 V below, ptail and vabn 2.2 V, tl and tr 0.48 V, nb and gn 1.0 V, dump 0.5 V, vabp 0.8 V).
+vpl  vddl pl   0.4
+vna  vddl na   1.1
+vpt  ptail 0   2.2
+vabn vabn  0   2.2
+vtl  tl    0   0.48
+vnb  nb    0   1.0
+vdp  dump  0   0.5
+vabp vabp  0   0.8
+* vbp: the P tail, the eight top sources, the vabn stack's source
+xlt  ptail vbp   vddl vddl sg13_hv_pmos w=80u l=2u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+xls  pl    vbp   vddl vddl sg13_hv_pmos w=50u l=5u as=17p   ad=17p   ps=100.7u pd=100.7u m=8
+xlsn vabn  vbp   vddl vddl sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* vbpc: the PMOS cascodes
+xlpc na    vbpc  pl   pl   sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u m=2
+* vbnc: the NMOS cascodes and the dump follower
+xlnc nb    vbnc  tl   0    sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u m=2
+xlnd vddl  vbnc  dump 0    sg13_hv_nmos w=5u  l=1u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+* ibias: the class-AB bias and dump sinks
+xlsp vabp  ibias 0    0    sg13_hv_nmos w=32u l=4u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xlds dump  ibias 0    0    sg13_hv_nmos w=8u  l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+.control
+set num_threads=1
+tran 10n 20u
+meas tran ivdd avg i(vvdd) from=18u to=20u
+meas tran itail avg i(vtail) from=18u to=20u
+meas tran vp avg v(vbp) from=18u to=20u
+meas tran vpc avg v(vbpc) from=18u to=20u
+meas tran vnc avg v(vbnc) from=18u to=20u
+let idd = (-ivdd - itail)*1e6
+let itr = itail*1e6
+echo "idd_ua = $&idd"
+echo "itref_ua = $&itr"
+echo "vbp_v = $&vp"
+echo "vbpc_v = $&vpc"
+echo "vbnc_v = $&vnc"
+.endc
+.end
