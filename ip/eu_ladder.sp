@@ -3,9 +3,8 @@
 *==================================================================================================
 * Every 2R leg is two units in series, each its own instance, so every unit draws its own mismatch.
 * A leg goes to vref through a pmos in its own n-well tied to vref (|Vgs| = vref at every corner, no
-* body effect) or to vss through an nmos, both gated by db_k. d_k stays a port for the driver's load
-* balance.
-.subckt eu_ladder vref d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 vlad vdd vss
+* body effect) or to vss through an nmos, both gated by db_k.
+.subckt eu_ladder vref db0 db1 db2 db3 db4 db5 db6 db7 vlad vdd vss
 *---- bit 0
 * vref side: 152u, so R_on stays under 0.1% of 2R at ss, 3.0 V, 105 C
 xmp0 s0 db0 vref vref sg13_hv_pmos w=152u l=0.4u  ng=8 as=34.58p ad=28.88p ps=193.64u pd=155.04u
@@ -60,22 +59,4 @@ xr7s n6 vlad vss rppd w=2u l=212u
 xmnt st vdd vss vss sg13_hv_nmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xrta st mt vss rppd w=2u l=212u
 xrtb mt n0 vss rppd w=2u l=212u
-*---- wire loads
-xcwn0 n0   vss cparasitic c=5f
-xcwn1 n1   vss cparasitic c=5f
-xcwn2 n2   vss cparasitic c=5f
-xcwn3 n3   vss cparasitic c=5f
-xcwn4 n4   vss cparasitic c=5f
-xcwn5 n5   vss cparasitic c=5f
-xcwn6 n6   vss cparasitic c=5f
-xcws0 s0   vss cparasitic c=5f
-xcws1 s1   vss cparasitic c=5f
-xcws2 s2   vss cparasitic c=5f
-xcws3 s3   vss cparasitic c=5f
-xcws4 s4   vss cparasitic c=5f
-xcws5 s5   vss cparasitic c=5f
-xcws6 s6   vss cparasitic c=5f
-xcws7 s7   vss cparasitic c=5f
-xcwv  vlad vss cparasitic c=10f
-xcwr  vref vss cparasitic c=10f
 .ends eu_ladder

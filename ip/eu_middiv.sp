@@ -137,9 +137,4 @@ xr120 c58   vss vss rppd w=2u l=14u
 * vtrim gets the same, so that a disturbance on VREF moves both alike and their difference holds.
 xcm vmid  vss cap_cmim w=45u l=45u
 xct vtrim vss cap_cmim w=45u l=45u
-*---- wire loads
-xcw1 vmid  vss cparasitic c=10f
-xcw2 vtrim vss cparasitic c=10f
-xcw3 vsw   vss cparasitic c=10f
-xcw4 vref  vss cparasitic c=10f
 .ends

@@ -35,7 +35,7 @@ xlscal cal    calh calbh dvdd vdd vss eu_lsup
 xlsclk cmpclk clkh clkbh dvdd vdd vss eu_lsup
 
 *---- ladder, divider, bias
-xlad  vref  dh0  dh1   dh2  dh3   dh4       dh5 dh6     dh7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vlad vdd vss eu_ladder
+xlad  vref  dn0  dn1   dn2  dn3   dn4       dn5 dn6     dn7 vlad vdd vss eu_ladder
 xdiv  vref  vmid vtrim vsw  vss   eu_middiv
 xbias ibias vbp  vbpc  vbnc itref vdd       vss eu_bias
 

@@ -1,20 +1,12 @@
 eu_ladder DC: all 256 codes as operating points; vlad, endpoint INL/DNL, vref current, switch R_on
 *==================================================================================================
-* ladder_dc.sp  ladder transfer at every code
+* ladder.sp  ladder transfer at every code
 *==================================================================================================
 vvdd vdd 0 {vdd}
 * vref 2.4 V through 10 Ohm
 vref vrefs 0 2.4
 rref vrefs vref 10
-* VDD-level code inputs (as from eu_lsup) through 200 Ohm; set per code in .control
-vd0 d0s 0 0
-vd1 d1s 0 0
-vd2 d2s 0 0
-vd3 d3s 0 0
-vd4 d4s 0 0
-vd5 d5s 0 0
-vd6 d6s 0 0
-vd7 d7s 0 0
+* VDD-level inverted code inputs (as from eu_lsup) through 200 Ohm; set per code in .control
 vdb0 db0s 0 {vdd}
 vdb1 db1s 0 {vdd}
 vdb2 db2s 0 {vdd}
@@ -23,14 +15,6 @@ vdb4 db4s 0 {vdd}
 vdb5 db5s 0 {vdd}
 vdb6 db6s 0 {vdd}
 vdb7 db7s 0 {vdd}
-rd0 d0s d0 200
-rd1 d1s d1 200
-rd2 d2s d2 200
-rd3 d3s d3 200
-rd4 d4s d4 200
-rd5 d5s d5 200
-rd6 d6s d6 200
-rd7 d7s d7 200
 rdb0 db0s db0 200
 rdb1 db1s db1 200
 rdb2 db2s db2 200
@@ -39,11 +23,10 @@ rdb4 db4s db4 200
 rdb5 db5s db5 200
 rdb6 db6s db6 200
 rdb7 db7s db7 200
-xdut vref d0 d1 d2 d3 d4 d5 d6 d7 db0 db1 db2 db3 db4 db5 db6 db7 vlad vdd 0 eu_ladder
+xdut vref db0 db1 db2 db3 db4 db5 db6 db7 vlad vdd 0 eu_ladder
 .option method=gear reltol=1e-4
-* the supplies, visible to .control
+* the supply, visible to .control
 .csparam vddc={vdd}
-.csparam dvddc={dvdd}
 .control
 set num_threads=1
 let vh = vddc
@@ -56,38 +39,29 @@ while code < 256
   while k < 8
     let b = q - 2*floor(q/2)
     let q = floor(q/2)
-    let vd = b*vh
     let vdb = (1-b)*vh
     if k = 0
-      alter vd0 dc = $&vd
       alter vdb0 dc = $&vdb
     end
     if k = 1
-      alter vd1 dc = $&vd
       alter vdb1 dc = $&vdb
     end
     if k = 2
-      alter vd2 dc = $&vd
       alter vdb2 dc = $&vdb
     end
     if k = 3
-      alter vd3 dc = $&vd
       alter vdb3 dc = $&vdb
     end
     if k = 4
-      alter vd4 dc = $&vd
       alter vdb4 dc = $&vdb
     end
     if k = 5
-      alter vd5 dc = $&vd
       alter vdb5 dc = $&vdb
     end
     if k = 6
-      alter vd6 dc = $&vd
       alter vdb6 dc = $&vdb
     end
     if k = 7
-      alter vd7 dc = $&vd
       alter vdb7 dc = $&vdb
     end
     let k = k + 1

@@ -1,0 +1,33 @@
+middiv: eu_middiv taps and VREF current, VREF 2.4 V through 10 Ohm
+*==================================================================================================
+* middiv.sp  divider taps and VREF current
+*==================================================================================================
+vvdd vdd 0 {vdd}
+vref vrefs 0 2.4
+rref vrefs vref 10
+xdiv vref vmid vtrim vsw 0 eu_middiv
+
+*---- next stages: gates only (replica pair on vmid and vtrim, current switch on vsw)
+xlm vdd vmid  vdd vdd sg13_hv_pmos w=10u  l=4u
+xlt vdd vtrim vdd vdd sg13_hv_pmos w=10u  l=4u
+xls vdd vsw   vdd vdd sg13_hv_pmos w=160u l=2u ng=4
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let vmid_ratio = v(vmid) / v(vref)
+let dv_mv = (v(vmid) - v(vtrim)) * 1000
+let dv_ratio = (v(vmid) - v(vtrim)) / v(vref) * 120
+let vsw_ratio = v(vsw) / v(vref)
+let iref = -i(vref) * 1e6
+echo "vmid = $&v(vmid)"
+echo "vtrim = $&v(vtrim)"
+echo "vsw = $&v(vsw)"
+echo "vmid_ratio = $&vmid_ratio"
+echo "dv_mv = $&dv_mv"
+echo "dv_ratio = $&dv_ratio"
+echo "vsw_ratio = $&vsw_ratio"
+echo "i_ua = $&iref"
+.endc
+.end
