@@ -22,19 +22,154 @@ CENTRE = 'ABBAABBAABAB' + 'X' + 'ADBAABBAABBA'
 ROWS = [ROW, ROW, CENTRE, ROW, ROW]
 CENTRE_ROW = 2
 
-# ---- the chain: each half row by row, (row, direction) with +1 left to right
-A_ROWS = [(4, +1), (3, -1), (1, +1), (0, -1)]
-B_ROWS = [(0, -1), (1, +1), (3, -1), (4, +1)]
-NODE_NAMES = {0: 'vref', 29: 'vsw', 60: 'vmid', 61: 'vtrim', 120: 'vss'}
-PORTS = ('vref', 'vsw', 'vmid', 'vtrim')
-
 # ---- geometry (um)
 UNIT_W, UNIT_L = 2.0, 14.0
 PITCH_X = 3.0
 TRACK_PITCH = 0.6
-LANE_X0 = 41.0           # the first lane beside the array, either side
+LEVELS = 5               # Metal2 tracks stacked in each gap between rows
 STRAP_X = 37.5           # the vss straps over the row ends' dummies
 CAP = 45.0
+
+# ---- wiring, in chain order from vref
+# A runs from row 4 down to row 0 and ends in the centre row, where B starts; B then runs from row
+# 0 up. Columns count from the left of ROWS[row], without the ring. A track lies in the gap beside
+# the heads that it joins (gap g is below row g), and level 0 is the gap's lowest. A node that
+# changes rows has a track in each gap, joined on its Metal3 lane. The vss tracks (from the last
+# unit and from the centre row's inner dummy) end on the strap at +STRAP_X.
+# node, row and end of its heads, their columns, Metal2 level (M1 a jumper), Metal3 lane x (um)
+WIRES = [
+    # node    row end       columns   level lane
+    ('vref',  4,  'top',    (0,),     1,    -41.0),
+    ('n1',    4,  'bottom', (0, 3),   4,    None),
+    ('n2',    4,  'top',    (3, 4),   'M1', None),
+    ('n3',    4,  'bottom', (4, 7),   4,    None),
+    ('n4',    4,  'top',    (7, 8),   'M1', None),
+    ('n5',    4,  'bottom', (8, 11),  4,    None),
+    ('n6',    4,  'top',    (11, 12), 'M1', None),
+    ('n7',    4,  'bottom', (12, 15), 4,    None),
+    ('n8',    4,  'top',    (15, 16), 'M1', None),
+    ('n9',    4,  'bottom', (16, 19), 4,    None),
+    ('n10',   4,  'top',    (19, 20), 'M1', None),
+    ('n11',   4,  'bottom', (20, 23), 4,    None),
+    ('n12',   4,  'top',    (23,),    1,    +42.2),
+    ('n12',   3,  'top',    (23,),    1,    +42.2),
+    ('n13',   3,  'bottom', (23, 20), 4,    None),
+    ('n14',   3,  'top',    (20, 19), 'M1', None),
+    ('n15',   3,  'bottom', (19, 16), 4,    None),
+    ('n16',   3,  'top',    (16, 15), 'M1', None),
+    ('n17',   3,  'bottom', (15, 12), 4,    None),
+    ('n18',   3,  'top',    (12, 11), 'M1', None),
+    ('n19',   3,  'bottom', (11, 8),  4,    None),
+    ('n20',   3,  'top',    (8, 7),   'M1', None),
+    ('n21',   3,  'bottom', (7, 4),   4,    None),
+    ('n22',   3,  'top',    (4, 3),   'M1', None),
+    ('n23',   3,  'bottom', (3, 0),   4,    None),
+    ('n24',   3,  'top',    (0,),     0,    -42.8),
+    ('n24',   1,  'top',    (0,),     1,    -42.8),
+    ('n25',   1,  'bottom', (0, 3),   3,    None),
+    ('n26',   1,  'top',    (3, 4),   'M1', None),
+    ('n27',   1,  'bottom', (4, 7),   3,    None),
+    ('n28',   1,  'top',    (7, 8),   'M1', None),
+    ('vsw',   1,  'bottom', (8, 11),  4,    -41.6),
+    ('n30',   1,  'top',    (11, 12), 'M1', None),
+    ('n31',   1,  'bottom', (12, 15), 4,    None),
+    ('n32',   1,  'top',    (15, 16), 'M1', None),
+    ('n33',   1,  'bottom', (16, 19), 4,    None),
+    ('n34',   1,  'top',    (19, 20), 'M1', None),
+    ('n35',   1,  'bottom', (20, 23), 4,    None),
+    ('n36',   1,  'top',    (23,),    1,    +42.8),
+    ('n36',   0,  'top',    (23,),    1,    +42.8),
+    ('n37',   0,  'bottom', (23, 20), 4,    None),
+    ('n38',   0,  'top',    (20, 19), 'M1', None),
+    ('n39',   0,  'bottom', (19, 16), 4,    None),
+    ('n40',   0,  'top',    (16, 15), 'M1', None),
+    ('n41',   0,  'bottom', (15, 12), 4,    None),
+    ('n42',   0,  'top',    (12, 11), 'M1', None),
+    ('n43',   0,  'bottom', (11, 8),  4,    None),
+    ('n44',   0,  'top',    (8, 7),   'M1', None),
+    ('n45',   0,  'bottom', (7, 4),   4,    None),
+    ('n46',   0,  'top',    (4, 3),   'M1', None),
+    ('n47',   0,  'bottom', (3, 0),   4,    None),
+    ('n48',   0,  'top',    (0,),     1,    -43.4),
+    ('n48',   2,  'top',    (0,),     0,    -43.4),
+    ('n49',   2,  'bottom', (0, 3),   4,    None),
+    ('n50',   2,  'top',    (3, 4),   'M1', None),
+    ('n51',   2,  'bottom', (4, 7),   4,    None),
+    ('n52',   2,  'top',    (7, 8),   'M1', None),
+    ('n53',   2,  'bottom', (8, 10),  4,    None),
+    ('n54',   2,  'top',    (10, 24), 1,    None),
+    ('n55',   2,  'bottom', (24, 21), 3,    None),
+    ('n56',   2,  'top',    (21, 20), 'M1', None),
+    ('n57',   2,  'bottom', (20, 17), 3,    None),
+    ('n58',   2,  'top',    (17, 16), 'M1', None),
+    ('n59',   2,  'bottom', (16, 13), 2,    None),
+    ('vmid',  2,  'top',    (13, 12), 0,    +41.0),
+    ('vtrim', 2,  'bottom', (12, 11), 4,    +41.6),
+    ('n62',   2,  'top',    (11, 9),  0,    None),
+    ('n63',   2,  'bottom', (9, 6),   2,    None),
+    ('n64',   2,  'top',    (6, 5),   'M1', None),
+    ('n65',   2,  'bottom', (5, 2),   2,    None),
+    ('n66',   2,  'top',    (2, 1),   'M1', None),
+    ('n67',   2,  'bottom', (1, 15),  3,    None),
+    ('n68',   2,  'top',    (15, 18), 3,    None),
+    ('n69',   2,  'bottom', (18, 19), 'M1', None),
+    ('n70',   2,  'top',    (19, 22), 3,    None),
+    ('n71',   2,  'bottom', (22, 23), 'M1', None),
+    ('n72',   2,  'top',    (23,),    3,    +43.4),
+    ('n72',   0,  'top',    (22,),    0,    +43.4),
+    ('n73',   0,  'bottom', (22, 21), 'M1', None),
+    ('n74',   0,  'top',    (21, 18), 0,    None),
+    ('n75',   0,  'bottom', (18, 17), 'M1', None),
+    ('n76',   0,  'top',    (17, 14), 0,    None),
+    ('n77',   0,  'bottom', (14, 13), 'M1', None),
+    ('n78',   0,  'top',    (13, 10), 0,    None),
+    ('n79',   0,  'bottom', (10, 9),  'M1', None),
+    ('n80',   0,  'top',    (9, 6),   0,    None),
+    ('n81',   0,  'bottom', (6, 5),   'M1', None),
+    ('n82',   0,  'top',    (5, 2),   0,    None),
+    ('n83',   0,  'bottom', (2, 1),   'M1', None),
+    ('n84',   0,  'top',    (1,),     0,    -44.0),
+    ('n84',   1,  'top',    (1,),     0,    -44.0),
+    ('n85',   1,  'bottom', (1, 2),   'M1', None),
+    ('n86',   1,  'top',    (2, 5),   0,    None),
+    ('n87',   1,  'bottom', (5, 6),   'M1', None),
+    ('n88',   1,  'top',    (6, 9),   0,    None),
+    ('n89',   1,  'bottom', (9, 10),  'M1', None),
+    ('n90',   1,  'top',    (10, 13), 0,    None),
+    ('n91',   1,  'bottom', (13, 14), 'M1', None),
+    ('n92',   1,  'top',    (14, 17), 0,    None),
+    ('n93',   1,  'bottom', (17, 18), 'M1', None),
+    ('n94',   1,  'top',    (18, 21), 0,    None),
+    ('n95',   1,  'bottom', (21, 22), 'M1', None),
+    ('n96',   1,  'top',    (22,),    0,    +44.0),
+    ('n96',   3,  'top',    (22,),    0,    +44.0),
+    ('n97',   3,  'bottom', (22, 21), 'M1', None),
+    ('n98',   3,  'top',    (21, 18), 0,    None),
+    ('n99',   3,  'bottom', (18, 17), 'M1', None),
+    ('n100',  3,  'top',    (17, 14), 0,    None),
+    ('n101',  3,  'bottom', (14, 13), 'M1', None),
+    ('n102',  3,  'top',    (13, 10), 0,    None),
+    ('n103',  3,  'bottom', (10, 9),  'M1', None),
+    ('n104',  3,  'top',    (9, 6),   0,    None),
+    ('n105',  3,  'bottom', (6, 5),   'M1', None),
+    ('n106',  3,  'top',    (5, 2),   0,    None),
+    ('n107',  3,  'bottom', (2, 1),   'M1', None),
+    ('n108',  3,  'top',    (1,),     1,    -42.2),
+    ('n108',  4,  'top',    (1,),     0,    -42.2),
+    ('n109',  4,  'bottom', (1, 2),   'M1', None),
+    ('n110',  4,  'top',    (2, 5),   0,    None),
+    ('n111',  4,  'bottom', (5, 6),   'M1', None),
+    ('n112',  4,  'top',    (6, 9),   0,    None),
+    ('n113',  4,  'bottom', (9, 10),  'M1', None),
+    ('n114',  4,  'top',    (10, 13), 0,    None),
+    ('n115',  4,  'bottom', (13, 14), 'M1', None),
+    ('n116',  4,  'top',    (14, 17), 0,    None),
+    ('n117',  4,  'bottom', (17, 18), 'M1', None),
+    ('n118',  4,  'top',    (18, 21), 0,    None),
+    ('n119',  4,  'bottom', (21, 22), 'M1', None),
+    ('vss',   4,  'top',    (22,),    0,    None),
+    ('vss',   2,  'top',    (14,),    2,    None),
+]
 
 
 def centres(row):
@@ -43,147 +178,34 @@ def centres(row):
     return [PITCH_X * (k - (n - 1) / 2) for k in range(n)]
 
 
-def chain():
-    """The 120 units in series from vref, as (row, index); A's centre-row units last, then xr061,
-    then B's centre-row units first."""
-    units = []
-    for row, step in A_ROWS:
-        cols = [k for k, c in enumerate(ROWS[row]) if c == 'A']
-        units += [(row, k) for k in cols[::step]]
-    centre = ROWS[CENTRE_ROW]
-    mid = centre.index('X')
-    left_a = [k for k in range(mid) if centre[k] == 'A']
-    right_a = [k for k in range(mid + 1, len(centre)) if centre[k] == 'A']
-    units += [(CENTRE_ROW, k) for k in left_a + right_a[::-1]]
-    units.append((CENTRE_ROW, mid))
-    left_b = [k for k in range(mid) if centre[k] == 'B']
-    right_b = [k for k in range(mid + 1, len(centre)) if centre[k] == 'B']
-    units += [(CENTRE_ROW, k) for k in left_b[::-1] + right_b]
-    for row, step in B_ROWS:
-        cols = [k for k, c in enumerate(ROWS[row]) if c == 'B']
-        units += [(row, k) for k in cols[::step]]
-    assert len(units) == 120 and len(set(units)) == 120
-    return units
-
-
-def heads():
-    """Each node's unit heads as (row, index, 'top' or 'bottom'). A row's chain enters at the top,
-    and each unit turns it over."""
-    units = chain()
-    found = defaultdict(list)
-    level = 'top'
-    for k, (row, col) in enumerate(units):
-        if k and units[k - 1][0] != row:
-            level = 'top'
-        found[k].append((row, col, level))
-        level = 'bottom' if level == 'top' else 'top'
-        found[k + 1].append((row, col, level))
-    return {NODE_NAMES.get(k, f'n{k}'): h for k, h in found.items()}
-
-
 # ==================================================================================================
 
 class Array:
     """Row heights, head positions and the tracks of the gaps between rows (gap g below row g;
     the dummy rows are rows -1 and 5)."""
 
-    def __init__(self, levels):
-        gap = 1.0 + TRACK_PITCH * (levels - 1)
+    def __init__(self):
+        gap = 1.0 + TRACK_PITCH * (LEVELS - 1)
         self.pitch = UNIT_L + 0.86 + gap
         self.y0 = -CENTRE_ROW * self.pitch - UNIT_L / 2   # the centre row's body centred on y = 0
 
     def y(self, row):
         return self.y0 + row * self.pitch
 
-    def head_y(self, row, level):
-        return self.y(row) - 0.28 if level == 'bottom' else self.y(row) + UNIT_L + 0.28
+    def head_y(self, row, end):
+        return self.y(row) - 0.28 if end == 'bottom' else self.y(row) + UNIT_L + 0.28
 
     def track_y(self, gap, k):
         return self.y(gap - 1) + UNIT_L + 0.43 + 0.5 + TRACK_PITCH * k
 
 
-def head_xs(group):
-    return [centres(row)[col] for row, col, _ in group]
-
-
-def route(node_heads):
-    """Sort the nodes into Metal1 jumpers (two neighbours' heads in one row) and Metal2 tracks, one
-    a gap that the node's heads touch; side 'low' is the row below the gap. A node in more than one
-    gap, or a port, also takes a lane (-1 left, +1 right); vss ends on its nearest strap."""
-    jumpers, tracks, lanes = [], [], {}
-    for net, hs in node_heads.items():
-        by_gap = defaultdict(list)
-        for row, col, level in hs:
-            by_gap[(row if level == 'bottom' else row + 1, level)].append((row, col, level))
-        if (len(by_gap) == 1 and len(hs) == 2 and net not in PORTS and hs[0][0] == hs[1][0]
-                and abs(head_xs(hs)[0] - head_xs(hs)[1]) < PITCH_X + 1e-6):
-            jumpers.append((net, hs))
-            continue
-        lane_side = None
-        if net in PORTS or (len(by_gap) > 1 and net != 'vss'):
-            if net in ('vref', 'vsw'):
-                lane_side = -1
-            elif net in ('vmid', 'vtrim'):
-                lane_side = +1
-            else:
-                lane_side = -1 if sum(head_xs(hs)) < 0 else +1
-            lanes[net] = lane_side
-        for (gap, level), group in by_gap.items():
-            xs = head_xs(group)
-            ends = list(xs)
-            if net == 'vss':
-                ends.append(STRAP_X if max(xs) > 0 else -STRAP_X)
-            side = 'high' if level == 'bottom' else 'low'
-            tracks.append(dict(gap=gap, side=side, net=net, heads=group, ends=ends, lane=lane_side))
-    return jumpers, tracks, lanes
-
-
-def assign_levels(tracks, lane_x):
-    """Interval colouring in each gap: the heads of the row below take levels from the bottom up,
-    those of the row above from the top down. Returns the number of levels a gap needs."""
-    worst = 0
-    for gap in {t['gap'] for t in tracks}:
-        counts = {}
-        for side in ('low', 'high'):
-            group = [t for t in tracks if t['gap'] == gap and t['side'] == side]
-            for t in group:
-                xs = t['ends'] + ([lane_x[t['net']]] if t['lane'] else [])
-                t['x'] = (min(xs), max(xs))
-            used = []
-            for t in sorted(group, key=lambda t: t['x'][0]):
-                k = 0
-                while any(k == level and not (t['x'][0] > hi + 0.8 or t['x'][1] < lo - 0.8)
-                          for level, lo, hi in used):
-                    k += 1
-                t['level'] = k
-                used.append((k, *t['x']))
-            counts[side] = 1 + max((t['level'] for t in group), default=-1)
-        worst = max(worst, counts['low'] + counts['high'])
-    return worst
-
-
 def draw():
     cv = Canvas('eu_middiv')
-    node_heads = heads()
-    node_heads['vss'].append((CENTRE_ROW, CENTRE.index('D'), 'top'))
-    jumpers, tracks, lanes = route(node_heads)
-
-    # -- lanes: one a net, the ports nearest the array
-    lane_x = {}
-    order = {-1: [], +1: []}
-    for net, side in lanes.items():
-        order[side].append(net)
-    for side, nets in order.items():
-        for k, net in enumerate(sorted(nets, key=lambda n: (n not in PORTS, n))):
-            lane_x[net] = side * (LANE_X0 + TRACK_PITCH * k)
-    levels = assign_levels(tracks, lane_x)
-    ar = Array(levels)
-    for t in tracks:
-        if t['side'] == 'high':
-            t['level'] = levels - 1 - t['level']
+    ar = Array()
+    head_net = {(row, col, end): net for net, row, end, cols, _, _ in WIRES for col in cols}
+    lane_x = {net: lane for net, _, _, _, _, lane in WIRES if lane is not None}
 
     # -- units and dummies (the ring: a dummy row below and above, a dummy at each row end)
-    head_net = {h: net for net, hs in node_heads.items() for h in hs}
     unit = pcell('rppd', w='2u', l='14u')
     ring = 'D' * (len(ROW) + 2)
     for row in range(-1, len(ROWS) + 1):
@@ -192,9 +214,9 @@ def draw():
         for k, c in enumerate(pattern):
             xc = PITCH_X * (k - (n - 1) / 2)
             cv.inst(unit, xc - UNIT_W / 2, ar.y(row))
-            for level in ('bottom', 'top'):
-                net = 'vss' if c == 'D' else head_net[(row, k - 1, level)]
-                yh = ar.head_y(row, level)
+            for end in ('bottom', 'top'):
+                net = 'vss' if c == 'D' else head_net[(row, k - 1, end)]
+                yh = ar.head_y(row, end)
                 cv.box_tag('M1', xc - 0.98, yh - 0.15, xc + 0.98, yh + 0.15, net)
             if c == 'D':
                 cv.box('M1', xc - 0.15, ar.head_y(row, 'bottom') - 0.15, xc + 0.15,
@@ -202,41 +224,48 @@ def draw():
 
     # -- dummies to vss: the dummy rows' heads along the row, the row ends by the straps
     for row in (-1, len(ROWS)):
-        for level in ('bottom', 'top'):
-            yh = ar.head_y(row, level)
+        for end in ('bottom', 'top'):
+            yh = ar.head_y(row, end)
             cv.box('M1', -STRAP_X - 0.98, yh - 0.15, STRAP_X + 0.98, yh + 0.15, 'vss')
     y_strip = ar.y(-1) - 3.0
     for x in (-STRAP_X, STRAP_X):
         cv.box('M1', x - 0.15, y_strip + 0.5, x + 0.15, ar.head_y(len(ROWS), 'top'), 'vss')
     xe = PITCH_X * (len(CENTRE) + 1) / 2
     for side in (-1, 1):
-        for level in ('bottom', 'top'):
-            yh = ar.head_y(CENTRE_ROW, level)
+        for end in ('bottom', 'top'):
+            yh = ar.head_y(CENTRE_ROW, end)
             cv.box('M1', min(side * STRAP_X, side * xe), yh - 0.15, max(side * STRAP_X, side * xe), yh + 0.15,
                    'vss')
 
     # -- Metal1 jumpers between neighbours
-    for net, hs in jumpers:
-        (row, c1, level), (_, c2, _) = hs
-        x1, x2 = sorted((centres(row)[c1], centres(row)[c2]))
-        yh = ar.head_y(row, level)
-        cv.box('M1', x1, yh - 0.15, x2, yh + 0.15, net)
+    for net, row, end, cols, level, _ in WIRES:
+        if level == 'M1':
+            x1, x2 = sorted(centres(row)[col] for col in cols)
+            yh = ar.head_y(row, end)
+            cv.box('M1', x1, yh - 0.15, x2, yh + 0.15, net)
 
     # -- tracks, with Metal1 risers from the heads and a via on each
     spans = defaultdict(list)
-    for t in tracks:
-        net, y = t['net'], ar.track_y(t['gap'], t['level'])
-        for row, col, level in t['heads']:
-            x = centres(row)[col]
-            yh = ar.head_y(row, level)
+    for net, row, end, cols, level, lane in WIRES:
+        if level == 'M1':
+            continue
+        y = ar.track_y(row + 1 if end == 'top' else row, level)
+        yh = ar.head_y(row, end)
+        xs = [centres(row)[col] for col in cols]
+        for x in xs:
             cv.box('M1', x - 0.15, min(yh, y - 0.145), x + 0.15, max(yh, y + 0.145), net)
             cv.via(x, y, net, rot=1)
-        x1, x2 = t['x']
         if net == 'vss':
-            cv.via(t['ends'][-1], y, 'vss', rot=1)
-        cv.track(net, y, x1 - (0.15 if t['lane'] == -1 else 0), x2 + (0.15 if t['lane'] == 1 else 0))
-        if t['lane']:
-            cv.via(lane_x[net], y, net, 'M2', 'M3')
+            xs.append(STRAP_X)
+            cv.via(STRAP_X, y, 'vss', rot=1)
+        if lane is not None:
+            xs.append(lane)
+        x1, x2 = min(xs), max(xs)
+        if lane is not None:
+            x1, x2 = (x1 - 0.15, x2) if lane < 0 else (x1, x2 + 0.15)
+        cv.track(net, y, x1, x2)
+        if lane is not None:
+            cv.via(lane, y, net, 'M2', 'M3')
             spans[net].append(y)
 
     # -- capacitors right of the lanes: xct (vtrim) below, xcm (vmid) above; their bottom plates

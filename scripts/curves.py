@@ -450,9 +450,8 @@ RULES = {
     "centroid_folding_mirror_um": ("gate centroid distance, folding mirror", ON_GDS),
     "centroid_top_sources_um":    ("gate centroid distance, top current sources", ON_GDS),
 }
-SOURCES = {"eu_core extracted, other blocks schematic": "E", "schematic": "S", "RTL (Icarus)": "R",
-           "model against eu_core extracted, other blocks schematic": "M",
-           "routed layout (OpenROAD)": "L"}
+SOURCES = {"every block extracted": "E", "schematic": "S", "RTL (Icarus)": "R",
+           "model against every block extracted": "M", "routed layout (OpenROAD)": "L"}
 STATUS = re.compile(r"^(?P<state>\w+): (?:[a-z ]+ on the schematic: |[a-z ]+: )?"
                     r"(?P<value>[-+0-9.eE]+) (?P<unit>\S+) \([^)]*\) at (?P<where>[^;]+?)"
                     r"(?:; (?P<n>\d+) values from (?P<lo>[-+0-9.eE]+) to (?P<hi>[-+0-9.eE]+)"
@@ -562,11 +561,10 @@ def characteristics(out, more):
         "nominal devices (the median of the tt draws for a row on draws), from the same sign-off",
         "run, or, where marked with an asterisk, from the tt runs of section 7, which may be of",
         "another commit (named there) and so can lie outside min and max; typ is blank where",
-        "neither holds a tt figure on nominal devices. Source: E is eu_core from its extracted",
-        "layout with the other analog blocks from their schematics, S the schematic alone, R the",
-        "controller's RTL in Icarus, L the controller's routed layout (OpenROAD), M the Verilog-A",
-        "model against E. A row that the sign-off run left open or did not hold yet is marked",
-        "pending, with the bench that makes it.",
+        "neither holds a tt figure on nominal devices. Source: E is every analog block from its",
+        "extracted layout, S the schematic alone, R the controller's RTL in Icarus, L the",
+        "controller's routed layout (OpenROAD), M the Verilog-A model against E. A row that the",
+        "sign-off run left open or did not hold yet is marked pending, with the bench that makes it.",
     ]
     grouped = {title: [r for r in rows if r["row"].startswith(prefixes)] for title, prefixes in GROUPS}
     placed = {r["row"] for chosen in grouped.values() for r in chosen}

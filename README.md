@@ -118,6 +118,14 @@ model with those transistors. A row marked open stands in signoff/pending.
 | psrr_slow_hot | psrr.psrr_db | >= 30 dB | eu_core extracted, other blocks schematic | pass: 37.1783 dB (at least 30) at slow temp=105 |
 <!-- results:end -->
 
+Each drawn block is also signed off on its own, in signoff/CELL.toml (kind analog): the kit's DRC,
+LVS against its schematic, its extraction, the project's layout rules (LU.b, the wide-line spacing
+rules and the centroid or mirror figure of each matched group, measured by layout/rules.py) and one
+or more rows on the block alone, simulated on its extracted netlist. Their rows are listed below.
+
+<!-- blocks:begin -->
+<!-- blocks:end -->
+
 ## Running it
 
 Tools of this machine kind, used where they are installed: ngspice 45 (with d_cosim and OSDI),

@@ -23,10 +23,11 @@ reset. The offset after calibration is at most 0.24 mV over every corner and dra
 against the specification's 1.5 mV.
 
 The analog blocks are transistor-level SPICE subcircuits of the kit's sg13_hv devices, rppd
-resistors and MIM capacitors. The controller is synthesisable SystemVerilog. The buffer core eu_core
-(the op-amp, both trim networks and the gm replica) is drawn from the kit's PCells by one script. It
-passes the kit's DRC and matches its schematic, and every bench of the whole DAC simulates its
-extracted netlist.
+resistors and MIM capacitors. The controller is synthesisable SystemVerilog. Every analog block is
+drawn from the kit's PCells by its own script: the buffer core eu_core (the op-amp, both trim
+networks and the gm replica), the ladder, the divider, the comparator, the calibration switches, the
+bias and both level shifters. Each passes the kit's DRC, matches its schematic and is signed off on
+its own, and every bench of the whole DAC simulates the extracted netlist of every block.
 
 ## 2. Block diagram
 
@@ -399,7 +400,29 @@ capacitors in the middle with the output stage's damping RC to their right, and 
 the trim row towards VSS at the bottom. The ports are labelled on metal at the top and bottom edges,
 and OUT on the right.
 
-### 7.8 Output noise
+### 7.8 Layouts of every block
+
+![Every drawn block at one scale](blocks_layout.png)
+
+The picture places every block's GDS side by side at one scale, as `make layout-png` writes it
+(layout/picture.py). Each block is drawn by its own script in layout/ from the kit's PCells, with
+the primitives that every script shares in layout/primitives.py. The table below lists each block's
+size.
+
+<!-- sizes:begin -->
+<!-- sizes:end -->
+
+The matched groups are drawn as follows, and layout/rules.py measures each one on the GDS (section
+5 gives the rows).
+
+| block | matched group | arrangement |
+|---|---|---|
+| eu_ladder | the 2R legs of bits 7, 6 and 5 | one row of 27 rppd units, dummies on VSS at both ends, each MSB leg's two units mirrored about the centre unit; every leg's switches drawn alike, the termination's dummy switch among them |
+| eu_middiv | the 60 units above VMID against the 60 below it, and the dV unit | five rows in a ring of dummies, the outer rows ABBA and the dV unit (VMID to VTRIM) at the array's centre |
+| eu_comp | the input pair and the latch | mirror-symmetric about the cell's axis |
+| eu_lsup | the cross-coupled pair and the pull-downs | mirror-symmetric, out and outb sides alike |
+
+### 7.9 Output noise
 
 ![Output noise density at code 128, tt](curve_noise.png)
 
@@ -408,7 +431,7 @@ search, 20 points a decade from 10 Hz to 1 MHz. The script checks the density at
 100 kHz and its own integral of the curve against the bench's figures. The integrated noise is
 52.5 uV rms, 0.0056 LSB, against the project's 0.1 LSB.
 
-### 7.9 Phase margin against the load capacitance
+### 7.10 Phase margin against the load capacitance
 
 ![Phase margin against the load capacitance](curve_pm_load.png)
 
