@@ -7,7 +7,7 @@ euptrim loop: the buffer's unity-gain loop gain by voltage injection in the S3 p
 * cl is the load capacitance, in parallel with 10 kOhm.
 .param cl=10p
 .include $ROOT/benches/common/supplies.inc
-.include $ROOT/benches/common/code_dc.inc
+.include $ROOT/benches/common/code_sweep.inc
 .include $ROOT/benches/common/trim_dc.inc
 
 *---- RUN (CAL and CMPCLK low)
@@ -77,43 +77,34 @@ echo "irest_p_ua = $&irest_p"
 alter rl = 10k
 setplot const
 
-*---- the hand-over, by operating points every 2 codes
+*---- the hand-over, by a DC sweep every 2 codes
 * It runs from the last even code where the N pair carries under 1% of the tail to the first where
-* it carries over 99%. The scan stops there: above it, at slow and cold, operating points stepped
-* from the last one fell back to transient ones, and one failed.
-let first = 0
-let last = 0
-let code = 120
-while code le 254
-  let x7 = (floor(code/128) % 2)*$hi
-  let x6 = (floor(code/64) % 2)*$hi
-  let x5 = (floor(code/32) % 2)*$hi
-  let x4 = (floor(code/16) % 2)*$hi
-  let x3 = (floor(code/8) % 2)*$hi
-  let x2 = (floor(code/4) % 2)*$hi
-  let x1 = (floor(code/2) % 2)*$hi
-  let x0 = (code % 2)*$hi
-  alter vd7 dc = $&x7
-  alter vd6 dc = $&x6
-  alter vd5 dc = $&x5
-  alter vd4 dc = $&x4
-  alter vd3 dc = $&x3
-  alter vd2 dc = $&x2
-  alter vd1 dc = $&x1
-  alter vd0 dc = $&x0
-  op
-  let share = -i(vmsd)/i(vmpt)
+* it carries over 99%. One sweep, each point starting from the last, costs a fraction of separate
+* operating points, each of which needs gmin stepping from scratch.
+dc vcidx 120 254 2
+let shares = -i(vmsd)/i(vmpt)
+let scanned = v(cidx)
+let nscan = length(shares)
+let firstd = 0
+let lastd = 0
+let k = 0
+while k lt nscan
+  let share = shares[k]
   set sharev = "$&share"
-  setplot const
   if $sharev lt 0.01
-    let first = code
+    let firstd = scanned[k]
   end
   if $sharev gt 0.99
-    let last = code
+    let lastd = scanned[k]
     break
   end
-  let code = code + 2
+  let k = k + 1
 end
+set firstv = "$&firstd"
+set lastv = "$&lastd"
+setplot const
+let first = $firstv
+let last = $lastv
 if last eq 0
   echo "Error: the N pair carries under 99% of the tail at code 254"
 end
@@ -149,22 +140,7 @@ let a0_rail_min = 1000
 let i = 0
 while i lt ncodes
   let code = codes[i]
-  let x7 = (floor(code/128) % 2)*$hi
-  let x6 = (floor(code/64) % 2)*$hi
-  let x5 = (floor(code/32) % 2)*$hi
-  let x4 = (floor(code/16) % 2)*$hi
-  let x3 = (floor(code/8) % 2)*$hi
-  let x2 = (floor(code/4) % 2)*$hi
-  let x1 = (floor(code/2) % 2)*$hi
-  let x0 = (code % 2)*$hi
-  alter vd7 dc = $&x7
-  alter vd6 dc = $&x6
-  alter vd5 dc = $&x5
-  alter vd4 dc = $&x4
-  alter vd3 dc = $&x3
-  alter vd2 dc = $&x2
-  alter vd1 dc = $&x1
-  alter vd0 dc = $&x0
+  alter vcidx dc = $&code
   ac dec 40 10 1g
   let t = -v(inn_sw)/v(inn_op)
   let tmag = mag(t)

@@ -2,13 +2,16 @@
 * eu_calsw.sp  calibration switches S1 to S4 of the buffer
 *==================================================================================================
 * The controls are VDD level. S4 is driven by the complement of S3's control, so the two never
-* close together. The transmission gates are 4u/0.45u and 8u/0.4u: R_on is 1-2 kOhm at slow and
-* 1.2 V, an RC of a few ns with the op-amp's gates, and minimum L keeps the injected charge near
-* 15 fF a device, mostly cancelled by the complementary pair.
+* close together. S2 to S4 are transmission gates of 4u/0.45u and 8u/0.4u: R_on is 1-2 kOhm at
+* slow and 1.2 V, an RC of a few ns with the op-amp's gates, and minimum L keeps the injected charge
+* near 15 fF a device, mostly cancelled by the complementary pair.
 .subckt eu_calsw vlad vmid out inp inn cal calb valid vdd vss
 *---- S1, vlad to inp, closed in RUN
-xm1n vlad calb inp vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xm1p vlad cal  inp vdd sg13_hv_pmos w=8u l=0.4u  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* In series with the ladder's output, so it takes the ladder's switch budget, R_on <= 0.1% of 2R
+* (60 Ohm at slow). 32 times S2 to S4 with their nmos:pmos ratio, which keeps R_on flat across the
+* range: 42 Ohm worst at slow over 0.03-2.4 V. 8u fingers, inp on the end strips.
+xm1n vlad calb inp vss sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+xm1p vlad cal  inp vdd sg13_hv_pmos w=256u l=0.4u  ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
 *---- S2, vmid to inp, closed in CAL
 xm2n vmid cal  inp vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 xm2p vmid calb inp vdd sg13_hv_pmos w=8u l=0.4u  as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -27,10 +30,4 @@ xm6n s3off valid vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 *---- s3on = NOT s3off
 xm7p s3on s3off vdd vdd sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm7n s3on s3off vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-*---- wire loads
-xcw1 inp   vss cparasitic c=10f
-xcw2 inn   vss cparasitic c=10f
-xcw3 s3on  vss cparasitic c=5f
-xcw4 s3off vss cparasitic c=5f
-xcw5 x5    vss cparasitic c=1f
 .ends eu_calsw

@@ -5,13 +5,17 @@
 * holds q through precharge, and valid rises once one StrongARM output has fallen.
 .subckt eu_comp inp inn clk q qb valid vdd vss
 *---- tail
-* 4u/0.45u at Vgs = vdd: a few hundred uA for a few ns
-xmt t clk vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 4u/0.45u at Vgs = vdd: a few hundred uA for a few ns. Two fingers with t between them, so that
+* the tail is as symmetric about the pair's axis as the pair
+xmt t clk vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 *---- input pair
-* 6u/1u, sigma(Vth) = 7 mV um / sqrt(6) = 2.9 mV a device, ~4 mV pair (< 20 mV at 3 sigma
-* with the latch); L = 1u and moderate W keep Cgd, and so the kickback into vmid, at ~2 fF
-xm1 x1 inp t vss sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xm2 x2 inn t vss sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 2u/1u. Each strobe draws the pair's gate charge from both inputs, and the difference between
+* their source impedances turns it into an offset that grows with W L: behind OUT's 10 pF and
+* VMID's 57 kOhm and 3 pF about 2 mV at 6u/1u and 0.8 mV here. sigma(Vth) = 7 mV um / sqrt(2) =
+* 4.9 mV a device, 7 mV a pair: 21 mV at 3 sigma against the 23 mV that the integration gain of
+* 470 allows.
+xm1 x1 inp t vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2 x2 inn t vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 *---- latch
 * near minimum, so the regeneration nodes o1 and o2 stay small; the input pair sets the offset
 xm3 o1 o2 x1  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -25,37 +29,41 @@ xm7  o1 clk vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm8  o2 clk vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm9  x1 clk vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm10 x2 clk vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*---- output buffers
+* Two inverters a side, so that o1 and o2 each carry one gate whatever the SR latch holds. A latch
+* on o1 and o2 themselves loads the side that holds q low with a triode nmos, and the comparator
+* then repeats its last decision up to 20-40 mV. The first inverter is skewed (pmos 1u/0.8u
+* against nmos 2u/0.45u, threshold near 1.1 V): an output must fall past the common-mode droop of
+* both before it switches.
+xm11 s1  o1 vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12 s1  o1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm13 s2  o2 vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm14 s2  o2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm15 o1d s1 vdd vdd sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm16 o1d s1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm17 o2d s2 vdd vdd sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm18 o2d s2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 *---- SR latch
-* NANDs: q = NAND(o1, qb), qb = NAND(o2, q). o1 falls first when inp > inn, so q = 1.
-* The NANDs are skewed (pmos 1u/0.8u against nmos 2u/0.45u in series): an input must fall to ~1 V,
-* past the common-mode droop of the outputs, before it sets the latch.
-xm11 q  o1 vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm12 q  qb vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm13 q  o1 y1  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm14 y1 qb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm15 qb o2 vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm16 qb q  vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm17 qb o2 y2  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm18 y2 q  vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NANDs: q = NAND(o1d, qb), qb = NAND(o2d, q). o1 falls first when inp > inn, so q = 1.
+xm19 q   o1d vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm20 q   qb  vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm21 q   o1d y1  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm22 y1  qb  vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm23 qb  o2d vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm24 qb  q   vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm25 qb  o2d y2  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm26 y2  q   vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 *---- valid
-* decided = NAND(o1, o2), skewed like the latch so that each output carries the same two gate loads
-xm19 dec o1 vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm20 dec o2 vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm21 dec o1 y3  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm22 y3  o2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* decided = NAND(o1d, o2d), sized like the latch's NANDs
+xm27 dec o1d vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm28 dec o2d vdd vdd sg13_hv_pmos w=1u l=0.8u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm29 dec o1d y3  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm30 y3  o2d vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * valid = AND(clk, dec) = NOT NAND(clk, dec); the inverter drives eu_calsw's NOR (~10 fF + wire)
-xm23 vn    clk vdd vdd sg13_hv_pmos w=1u l=0.4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm24 vn    dec vdd vdd sg13_hv_pmos w=1u l=0.4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm25 vn    clk y4  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm26 y4    dec vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm27 valid vn  vdd vdd sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm28 valid vn  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-*---- wire loads
-xcw1 o1    vss cparasitic c=2f
-xcw2 o2    vss cparasitic c=2f
-xcw3 x1    vss cparasitic c=1f
-xcw4 x2    vss cparasitic c=1f
-xcw5 q     vss cparasitic c=10f
-xcw6 qb    vss cparasitic c=10f
-xcw7 valid vss cparasitic c=10f
+xm31 vn    clk vdd vdd sg13_hv_pmos w=1u l=0.4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm32 vn    dec vdd vdd sg13_hv_pmos w=1u l=0.4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm33 vn    clk y4  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm34 y4    dec vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm35 valid vn  vdd vdd sg13_hv_pmos w=2u l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm36 valid vn  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends eu_comp

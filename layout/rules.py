@@ -508,16 +508,18 @@ def sides_by_drain(fingers, group):
 
 
 def sides_by_cross(fingers, group):
-    # A finger of a cross-coupled pair has its gate on a partner's drain and its drain on the
-    # partner's gate; the two sides are told apart by their drains.
-    crossed = [f for f in fingers if f.source != f.drain
-               and any(g.gate == f.drain and g.drain == f.gate for g in fingers)]
+    # A finger of a cross-coupled pair has its gate on a partner's drain and the partner's gate on
+    # its own drain. The extraction may name either diffusion of a mirrored finger its source, so
+    # both count; the two sides are told apart by the net that each drives.
     sides = {}
-    for f in crossed:
-        sides.setdefault(f.drain, []).append(f)
+    for f in fingers:
+        for g in fingers:
+            if g is not f and g.gate in (f.source, f.drain) and f.gate in (g.source, g.drain) and f.gate != g.gate:
+                sides.setdefault(g.gate, []).append(f)
+                break
     if len(sides) != 2:
-        raise RulesError(f"{group}: {len(sides)} cross-coupled drain nets, not two")
-    return sorted(sides.values(), key=lambda side: min(f.drain for f in side))
+        raise RulesError(f"{group}: {len(sides)} cross-coupled output nets, not two")
+    return sorted(sides.values(), key=lambda side: min(str(f.drain) for f in side))
 
 
 def total_width(side):

@@ -385,26 +385,32 @@ def centroids_with(drawing, netlist):
 #==================================================================================================
 # Mirror-symmetric groups
 #==================================================================================================
-def crossed_pair(drawing, kind, x_left, x_right, y, nets):
+def crossed_pair(drawing, kind, x_left, x_right, y, nets, mirrored=False):
     """Two fingers, each gate on the other's drain (Metal2 buses at y + 10 and y + 12): nets are the
-    two drain names; the left finger's drain is nets[0]."""
+    two drain names; the left finger's drain is nets[0]. mirrored draws the right finger with its
+    drain on the left, as a mirror image of the left one."""
     length, width = (0.45, 2) if kind == "nmos" else (0.4, 2)
     buses = {nets[0]: y + 10, nets[1]: y + 12}
     for x, drain, gate in ((x_left, nets[0], nets[1]), (x_right, nets[1], nets[0])):
+        flip = mirrored and x == x_right
+        drain_x = x + SD / 2 if flip else x + 1.5 * SD + length
         # the gate's riser no wider than the gate, so that L stays the drawn one
-        finger(drawing, kind, x, y, width, length, source_to=y - 2, drain_to=buses[drain])
+        if flip:
+            finger(drawing, kind, x, y, width, length, source_to=buses[drain], drain_to=y - 2)
+        else:
+            finger(drawing, kind, x, y, width, length, source_to=y - 2, drain_to=buses[drain])
         gate_x, riser_top = x + SD + length / 2, buses[gate] - 1.5
         drawing.box(rules.GATPOLY, x + SD, y + width, x + SD + length, riser_top + 0.3)
         drawing.contact(gate_x, riser_top)
         drawing.box(rules.METAL1, gate_x - 0.2, riser_top, gate_x + 0.2, buses[gate])
         drawing.via1(gate_x, buses[gate])
-        drawing.via1(x + 1.5 * SD + length, buses[drain])
+        drawing.via1(drain_x, buses[drain])
     for name, bus_y in buses.items():
         bus(drawing, rules.METAL2, name, bus_y, min(x_left, x_right) - 1, max(x_left, x_right) + 4)
     bus(drawing, rules.METAL1, "", y - 2, min(x_left, x_right) - 1, max(x_left, x_right) + 4)
 
 
-def comparator(latch_shift=0.0, pair_shift=0.0):
+def comparator(latch_shift=0.0, pair_shift=0.0, mirrored=False):
     """An input pair mirrored about x = 10.5 and two cross-coupled latch pairs; latch_shift moves the
     nmos latch's right finger, pair_shift the inn finger up."""
     drawing = Drawing("eu_comp")
@@ -412,7 +418,7 @@ def comparator(latch_shift=0.0, pair_shift=0.0):
         finger(drawing, "nmos", x, y, 6, 1, gate_to=y - 3, source_to=y + 8, drain_to=y + 9)
         bus(drawing, rules.METAL1, name, y - 3, x - 1, x + 4)
     # the pair's gates lie at x = 6.5 and 14.5, so the axis is x = 10.5
-    crossed_pair(drawing, "nmos", 6.5, 12.05 + latch_shift, 20, ("o1", "o2"))
+    crossed_pair(drawing, "nmos", 6.5, 12.05 + latch_shift, 20, ("o1", "o2"), mirrored)
     crossed_pair(drawing, "pmos", 6.5, 12.1, 40, ("p1", "p2"))
     tie(drawing, 0, -5, 1, 30)
     return drawing
@@ -422,8 +428,10 @@ def mirror(drawing):
     return rules.mirror_distances(drawing.layout, drawing.top)["mirror_comp_um"]
 
 
-def test_mirror_symmetric_comparator():
-    assert mirror(comparator()) == pytest.approx(0, abs=1e-3)
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_mirror_symmetric_comparator(mirrored):
+    # a mirrored finger's diffusions may be named the other way round by the extraction
+    assert mirror(comparator(mirrored=mirrored)) == pytest.approx(0, abs=1e-3)
 
 
 @pytest.mark.parametrize("shift", [0.5, -1.0])

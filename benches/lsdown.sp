@@ -1,6 +1,6 @@
 eu_lsdown delay and static current: VDD-level PWL in, a kit inverter (sg13g2_inv_1) as load
 *==================================================================================================
-* lsdown_delay.sp  down-shifter delay and static current
+* lsdown.sp  down-shifter delay and static current
 *==================================================================================================
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -32,7 +32,9 @@ let tpd_f = (to_f - tr)*1e9
 let tpd_r = (to_r - tf)*1e9
 let ist = max(abs(idh), abs(idl))*1e9
 echo "tpd_fall_ns = $&tpd_f"
+let tpd = max(tpd_f, tpd_r)
 echo "tpd_rise_ns = $&tpd_r"
+echo "tpd_ns = $&tpd"
 echo "i_static_na = $&ist"
 .endc
 .end

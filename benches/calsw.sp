@@ -1,6 +1,6 @@
-eu_calsw DC: R_on of S1..S4 across their signal ranges, off-leakage in RUN and in CAL
+eu_calsw DC: R_on of S1..S4 across their signal ranges, S1 against a 2R leg, off-leakage in RUN and CAL
 *==================================================================================================
-* calsw_dc.sp  switch resistance and leakage of eu_calsw
+* calsw.sp  switch resistance and leakage of eu_calsw
 *==================================================================================================
 vvdd vdd 0 {vdd}
 * signal sources: vlad (ladder), vmid (divider), out (op-amp output)
@@ -15,6 +15,10 @@ rcal cals cal 200
 rcalb calbs calb 200
 rvalid valids valid 200
 xdut vlad vmid out inp inn cal calb valid vdd 0 eu_calsw
+* 2R: a ladder leg's two rppd units in series, 1.2 V across them
+vr2r r2a 0 1.2
+xr2ra r2a r2m 0 rppd w=2u l=212u
+xr2rb r2m 0 0 rppd w=2u l=212u
 * 1 uA test current out of each op-amp input node: R_on = drop / 1 uA
 iinp inp 0 1u
 iinn inn 0 1u
@@ -22,6 +26,9 @@ iinn inn 0 1u
 .csparam vddc={vdd}
 .control
 set num_threads=1
+op
+let r2r = 1.2/abs(i(vr2r))
+setplot const
 * RUN: S1 and S3 closed
 dc vvlad 0.03 2.4 0.01
 let r1 = (v(vlad) - v(inp))/1u
@@ -61,10 +68,14 @@ setplot const
 let ilrun = max(dc1.ilr1, dc2.ilr3)*1e9
 let ilcal = max(dc4.ilc1, dc5.ilc3)*1e9
 let r1m = dc1.r1max
+let r2rm = op1.r2r
+let r1ppm = r1m/r2rm*1e6
 let r3m = max(dc2.r3max, dc6.r3cmax)
 let r2m = dc3.r2max
 let r4m = dc3.r4max
+echo "r_2r_ohm = $&r2rm"
 echo "r_on_s1_ohm = $&r1m"
+echo "r_on_s1_ppm_of_2r = $&r1ppm"
 echo "r_on_s2_ohm = $&r2m"
 echo "r_on_s3_ohm = $&r3m"
 echo "r_on_s4_ohm = $&r4m"

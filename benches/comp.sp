@@ -1,7 +1,11 @@
-eu_comp decision time and kickback: four strobes (+0.2 mV, -0.2 mV, inp at 0 V, inp at vdd)
+eu_comp decision time and kickback: four strobes (+1 mV, -1 mV, inp at 0 V, inp at vdd)
 *==================================================================================================
-* comp_decide.sp  comparator decision time and kickback
+* comp.sp  comparator decision time and kickback
 *==================================================================================================
+* the strobe's shifter and q's down-shifter are blocks of their own
+.include $ROOT/ip/eu_lsup.sp
+.include $ROOT/ip/eu_lsdown.sp
+
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * the strobe: DVDD-level PWL, 2 ns edges, through 200 Ohm into eu_lsup (as the controller drives it)
@@ -14,7 +18,7 @@ vmid mids 0 1.2
 rmid mids inn 5k
 cmid inn 0 3p
 * inp: the op-amp output, changed during precharge, through 200 Ohm
-vinp inps 0 pwl(0 1.2002 2.5u 1.2002 2.502u 1.1998 4.5u 1.1998 4.502u 0 6.5u 0 6.502u {vdd} 9u {vdd})
+vinp inps 0 pwl(0 1.201 2.5u 1.201 2.502u 1.199 4.5u 1.199 4.502u 0 6.5u 0 6.502u {vdd} 9u {vdd})
 rinp inps inp 200
 xdut inp inn clk q qb valid vdd 0 eu_comp
 * loads: q into eu_lsdown, valid into eu_calsw's NOR (about 5 fF each plus wire)
@@ -44,7 +48,7 @@ meas tran q3 find v(q) at=6.9u
 meas tran q4 find v(q) at=8.9u
 let errs = (q1 lt vh) + (q2 gt vh) + (q3 gt vh) + (q4 lt vh)
 * kickback on inn: the last time within each 1 us half-period that |v(inn) - 1.2 V| > 0.1 mV, after
-* the clk edge that starts it (strobes 1 and 2, where inn sits at 1.2 V against inp within 0.2 mV)
+* the clk edge that starts it (strobes 1 and 2, where inn sits at 1.2 V against inp within 1 mV)
 let dev = abs(v(inn) - 1.2)
 let late = (dev gt 1e-4)
 let k1 = maximum(late*(time - tc1)*(time gt tc1)*(time lt tc1 + 0.95u))

@@ -397,3 +397,31 @@ are on the extracted core unless they say otherwise.
   and deletes it after import, so two draws at once remove each other's files.
 - Fix: `make layout` and `make layout-png` give each draw its own TMPDIR. Two `make layout` run
   together in one checkout then both ended without error.
+
+
+## 24. The rules bench of a block with no matched group was refused
+- Seen: the first whole `signoff run signoff/eu_bias.toml` ended SIGNOFF ERROR, "the command of
+  bench rules never read $SIGNOFF_NETLIST".
+- Cause: layout/rules.py opened the netlist only to check a matched group's finger widths, and
+  eu_bias has no matched group.
+- Fix: rules.py checks every cell's GDS against the netlist it is given, by the total hv gate width
+  of each device kind (within LVS's 1%), so its figures come from the cell that the netlist
+  describes (tests/test_rules.py holds a netlist that agrees and one with a device more).
+
+## 25. Lone pads under the least area in the new blocks
+- Seen: the kit's DRC of the first drawings: M1.d at 17 gate contacts of eu_ladder (the contact's
+  pad and the Metal1-to-Metal3 via's pad together under 0.09 um2), one at a second contact on
+  eu_bias's vbp gate line, and M4.d at the two stacked Metal3-to-Metal5 vias on eu_middiv's
+  capacitor tongues.
+- Cause: a via stack's own pads are smaller than the least area of a lone metal shape.
+- Fix: a 0.3 x 0.32 um Metal1 landing at each gate contact of the ladder, a 0.3 x 0.5 um Metal4
+  landing on the divider's stacks, and eu_bias's second vbp contact removed (the gate line carries
+  no DC current, so one contact serves). Every block then passed DRC.
+
+## 26. The divider's two halves and its dV unit cannot all sit exactly on one centroid
+- Seen: with xr061 (VMID to VTRIM, the unit that sets dV) at the centre of a symmetric array at one
+  pitch, the other 119 units are an odd count, so the upper 60 and the lower 59 cannot be mirrored
+  about it.
+- Fix: the A and B units just left of xr061 are exchanged and one B unit right of it is a dummy.
+  Both centroid figures (the halves apart, the dV unit against every rppd body, dummies included)
+  are then zero by construction; the 120 working units' own centroid lies 0.05 um from xr061.
