@@ -77,32 +77,47 @@ echo "irest_p_ua = $&irest_p"
 alter rl = 10k
 setplot const
 
-*---- the hand-over, by a DC sweep every 2 codes
+*---- the hand-over, by DC sweeps every 2 codes
 * It runs from the last even code where the N pair carries under 1% of the tail to the first where
-* it carries over 99%. One sweep, each point starting from the last, costs a fraction of separate
-* operating points, each of which needs gmin stepping from scratch.
-dc vcidx 120 254 2
-let shares = -i(vmsd)/i(vmpt)
-let scanned = v(cidx)
-let nscan = length(shares)
-let firstd = 0
-let lastd = 0
-let k = 0
-while k lt nscan
-  let share = shares[k]
-  set sharev = "$&share"
-  if $sharev lt 0.01
-    let firstd = scanned[k]
+* it carries over 99%. A sweep, each point starting from the last, costs a fraction of separate
+* operating points, each of which needs gmin stepping from scratch. The sweep stops at 230 and is
+* taken again to 254 only if the hand-over has not ended by then: at slow, points above the
+* hand-over fall back to transient operating points of 100 us each.
+set firstv = 0
+set lastv = 0
+let pass = 0
+while pass lt 2
+  if pass = 0
+    dc vcidx 120 230 2
+  else
+    dc vcidx 120 254 2
   end
-  if $sharev gt 0.99
-    let lastd = scanned[k]
-    break
+  let shares = -i(vmsd)/i(vmpt)
+  let scanned = v(cidx)
+  let nscan = length(shares)
+  let firstd = 0
+  let lastd = 0
+  let k = 0
+  while k lt nscan
+    let share = shares[k]
+    set sharev = "$&share"
+    if $sharev lt 0.01
+      let firstd = scanned[k]
+    end
+    if $sharev gt 0.99
+      let lastd = scanned[k]
+      break
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  set firstv = "$&firstd"
+  set lastv = "$&lastd"
+  setplot const
+  let pass = pass + 1
+  if $lastv > 0
+    let pass = 2
+  end
 end
-set firstv = "$&firstd"
-set lastv = "$&lastd"
-setplot const
 let first = $firstv
 let last = $lastv
 if last eq 0

@@ -11,18 +11,20 @@ pair's gm through a replica, so it holds over process and temperature. Output 0-
 into 10 pF and 10 kOhm; offset after calibration 1.5 mV or less.
 
 Every analog block is a hand-written transistor schematic, and the controller is synthesisable
-SystemVerilog run inside ngspice through d_cosim. The buffer core eu_core (the op-amp with both
-trim networks and the gm replica) is drawn by one script, layout/eu_core.py, from the kit's PCells;
-it passes the kit's DRC and matches its schematic, and every bench of the whole DAC simulates its
-extracted netlist. A Verilog-A model (model/euptrim.va), fitted at each corner to the blocks'
+SystemVerilog run inside ngspice through d_cosim. Every analog block is drawn by its own script in
+layout/ from the kit's PCells: the buffer core eu_core (the op-amp with both trim networks and the
+gm replica), the ladder, the divider, the comparator, the calibration switches, the bias and both
+level shifters. Each passes the kit's DRC, matches its schematic and is signed off on its own, and
+every bench of the whole DAC simulates the extracted netlist of every block. A Verilog-A model (model/euptrim.va), fitted at each corner to the blocks'
 benches, carries the 256-code and 200-draw records that are too long for the transistors, and the
 controller is placed and routed by the kit's ORFS flow (flow/). The datasheet is
 [doc/datasheet.md](doc/datasheet.md). What is not met or not built stands in
 [signoff/pending](signoff/pending).
 
-![eu_core layout, 131 x 253 um](doc/eu_core_layout.png)
+![Every drawn block at one scale](doc/blocks_layout.png)
 
-The layout picture is written by `make layout-png`.
+The picture of every block at one scale is written by `make layout-png`, with doc/eu_core_layout.png
+of the core alone.
 
 ## Block diagram
 
@@ -39,7 +41,7 @@ The layout picture is written by `make layout-png`.
   VREF --> eu_middiv --> VMID (VREF/2), VTRIM (VMID - VREF/120), VSW (91/120 VREF) 10 pF || 10 kOhm
   IBIAS 10 uA --> eu_bias --> op-amp biases, replica tail
   eu_trimref: replica of the P input pair at VMID against VTRIM --> reference of eu_m2m, eu_halfstep
-  eu_core (the drawn block) = eu_opamp + eu_m2m + eu_halfstep + eu_trimref
+  eu_core (the buffer core) = eu_opamp + eu_m2m + eu_halfstep + eu_trimref
 ```
 
 Calibration (CAL = 1 from RST_N until DONE): S2 ties INP to VMID; while the comparator has not
@@ -51,11 +53,9 @@ the ladder, and the quarter step, held on the dump node while CAL is high, lower
 
 ## Results
 
-eu_core's figures in the table below come from its extracted layout; the other blocks are
-schematics. The drawn core has its own sign-off, signoff/eu_core.toml: the kit's DRC, LVS, the row
-core_pm on the extracted netlist, and the project's layout rules (LU.b, the wide-line spacing rules
-and the centroid of each matched group, measured by layout/rules.py). Recorded runs outside CI are
-in doc/: trimdc-draws-*.md (200 mismatch draws a corner), crossings.md, ripple-phase.md and
+Every figure in the table below comes from the extracted layouts of every analog block, with the
+controller in d_cosim. Each drawn block has its own sign-off besides, listed after the table.
+Recorded runs outside CI are in doc/: trimdc-draws-*.md (200 mismatch draws a corner), crossings.md, ripple-phase.md and
 dacmain-draws-*.md (the whole DAC on trimdc's largest-offset draws, recorded before the core was
 resized and drawn).
 
@@ -141,7 +141,7 @@ stands in `signoff/pending` with its reason.
 Two commands do all the set-up on a fresh machine of this kind:
 
     make main        # the main job: the whole DAC calibrating itself at typical (dacmain, tt),
-                     # with eu_core drawn and extracted first
+                     # with every block drawn and extracted first
     bash .ci/run     # installs what it uses, builds, runs the tests and the whole sign-off
                      # (`make check`); fails on SIGNOFF FAIL or ERROR
 
@@ -165,11 +165,11 @@ Other targets are listed below.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws eu_core into build/layout/eu_core.gds (never committed) |
-| `make layout-png` | the layout picture, doc/eu_core_layout.png |
+| `make layout` | draws every block into build/layout/CELL.gds (never committed) |
+| `make layout-png` | the layout pictures, doc/eu_core_layout.png and doc/blocks_layout.png, and the datasheet's size table |
 | `make test` | the pytest tests of the measurement code and the rules script |
 | `make logic-bench`, `make reset-test` | the controller's self-checking bench and reset test |
-| `make signoff` | `signoff run` on signoff/eu_core.toml and signoff/euptrim.toml |
+| `make signoff` | `signoff run` on signoff/euptrim.toml on every core, and on each drawn block's own configuration beside it (scripts/signoff_all.sh), with each one's time |
 | `make dacmain-draws [CORNER=tt]` | the whole DAC on trimdc's largest-offset draws, recorded in doc/ |
 | `make trimdc-draws [CORNER=tt]` | 200 mismatch draws of trimdc, recorded in doc/trimdc-draws-CORNER.md |
 | `make crossings` | the blocks' shortest benches at the corner crossings, recorded in doc/crossings.md |
@@ -184,20 +184,21 @@ Other targets are listed below.
 | `make benches` | regenerates generated bench inputs |
 
 While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENCH --corner tt`
-(`--schematic` for the schematic of eu_core in place of its extraction).
+(`--schematic` for the blocks' schematics in place of their extractions), or a block's own bench:
+`signoff sim signoff/eu_ladder.toml ladder --corner slow`.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | ip/ | one block a file: eu_opamp, eu_m2m, eu_halfstep, eu_trimref, eu_core, eu_bias, eu_ladder, eu_middiv, eu_calsw, eu_comp, eu_lsup, eu_lsdown, and the top euptrim (instances only, its blocks in euptrim_blocks, which the loop benches open at INN) |
-| layout/ | eu_core.py (the drawn core) and rules.py (LU.b, the wide-line spacing rules and the matched groups' centroids, measured on the GDS) |
+| layout/ | one script a drawn block (eu_core.py, eu_ladder.py, eu_middiv.py, eu_comp.py, eu_calsw.py, eu_bias.py, eu_lsup.py, eu_lsdown.py), the primitives that they share (primitives.py), rules.py (LU.b, the wide-line spacing rules and the matched groups' centroids and mirror symmetry, measured on the GDS) and picture.py (every block at one scale) |
 | rtl/ | euptrim_ctrl.sv (the controller), its d_cosim wrapper and its ngspice subcircuit |
 | model/ | euptrim.va, the Verilog-A model of the DAC, buffer and trim; benches/model/ holds its decks |
 | flow/ | the controller's ORFS configuration, constraints and run script |
-| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop), the datasheet figures' benches (noise, drift, rails) and their shared parts in benches/common/; benches/blocks/ holds block benches, benches/crossings/ the crossings' configuration (both outside CI) |
+| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop), the datasheet figures' benches (noise, drift, rails), the quarter bench, the drawn blocks' own benches (ladder, middiv, comp, calsw, bias, lsdown, lsup) and their shared parts in benches/common/; benches/blocks/ holds the op-amp's and trim networks' block benches, benches/crossings/ the crossings' configuration (both outside CI) |
 | euptrim_meas/ | the project's measurement code (INL/DNL, trim figures, waveform reading), run by signoff after the benches |
 | tests/ | pytest tests of the measurement code, the logic bench and reset test (tests/logic/), planted faults (tests/faults/) |
-| signoff/ | euptrim.limits.toml and eu_core.limits.toml (unchanged copies of the locked limits), euptrim.toml and eu_core.toml (the configurations), pending (open items) |
+| signoff/ | euptrim.limits.toml, eu_core.limits.toml and eu_leaf.limits.toml (unchanged copies of the locked limits), euptrim.toml (the whole DAC), eu_CELL.toml (each drawn block on its own), layout_rules.toml (the layout rules' rows that every drawn block includes), pending (open items) |
 | scripts/ | the model bench, recorded runs outside CI, the datasheet's curves and the README's results table |
 | doc/ | datasheet.md with its curves, design_review.rst (the review table), design-notes.md (design failures, cause and fix), recorded runs, the layout picture |

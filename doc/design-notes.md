@@ -425,3 +425,54 @@ are on the extracted core unless they say otherwise.
 - Fix: the A and B units just left of xr061 are exchanged and one B unit right of it is a dummy.
   Both centroid figures (the halves apart, the dV unit against every rppd body, dummies included)
   are then zero by construction; the 120 working units' own centroid lies 0.05 um from xr061.
+
+## 27. The comparator repeated its last decision, and its offset came from kickback and wiring
+- Seen: eu_comp's bench (benches/comp.sp) at every corner: after a decision one way, inputs up to
+  20 to 40 mV the other way gave the same decision, and on the extracted layout the decision point
+  sat at +1.8 mV on the bench (about -2 mV behind OUT's 10 pF and VMID's 57 kOhm and 3 pF) and then
+  moved by -2.8 mV with the drawn wiring.
+- Cause: the SR latch's NAND inputs hung on o1 and o2 themselves, and the side that held q low
+  loaded its node with one more triode NMOS, so regeneration started unbalanced. The 6u/1u input
+  pair's gate charge, times the difference between the two inputs' source impedances, set the
+  kickback offset. On the drawn cell o2 carried 0.13 fF (1%) more than o1.
+- Fix: two inverters a side (the first skewed, 1u/0.8u PMOS against 2u/0.45u NMOS) buffer o1 and o2
+  before the SR latch and the valid gate; the input pair is 2u/1u (pair sigma about 7 mV, 21 mV at
+  3 sigma against the 23 mV that the integration gain of 470 allows); o1 and o2 run between grounded
+  shields with partner stubs and equal extents, and the tail is two fingers with t on the axis. The
+  extracted o1 and o2 then match within 0.006 fF, the decision on 1 mV takes 4.3 to 5.0 ns, and the
+  decision point lies at -0.37 to -0.54 mV (signoff/eu_comp.toml).
+
+## 28. S1 missed 0.1% of 2R by 22 times
+- Seen: benches/calsw.sp at slow: S1 (4u/0.45u NMOS with 8u/0.4u PMOS) at 1326 Ohm, 22,180 ppm of
+  the corner's 2R.
+- Fix: S1 is a 128u/0.45u NMOS with a 256u/0.4u PMOS, 16 fingers each, the same ratio for a flat
+  R_on: 473 to 714 ppm over the corners (790 ppm at slow and 105 C on the schematic). It adds about
+  0.23 pF on VLAD and INP and 0.3 pF of gate load on calb.
+
+## 29. Every bench of the whole DAC ran 1.6 times longer with every block extracted
+- Seen: on one core beside others, trimdc at slow took 28 s against 17 s with only eu_core
+  extracted, settle at slow 155 s against 98 s and the loop bench at tt 14.1 min against 8.3 min,
+  with the same figures. A whole `signoff run signoff/euptrim.toml` with six of the seven new blocks
+  extracted spent 1636 s in its spec check, its dacmain runs aside.
+- Cause: more devices (the ladder's switches are 82 fingers, S1 32) and about 1,500 more
+  capacitances (1,334 in the divider alone); and most operating points need gmin stepping from
+  scratch, each about 2 s.
+- Fix: the KLU solver for every bench but noise (the loop deck's operating point and AC sweep in
+  half the time, trimdc at slow in 0.77 of it, its figures within 1e-7 mV); the loop
+  bench finds the hand-over by one DC sweep of the code in place of about 50 separate operating
+  points (the same codes, 140 to 214 at tt); and the fault quarter_step_on_in_cal runs the short
+  quarter bench (the quarter step as the offset in CAL less that in RUN) in place of trimdc's 60
+  draws.
+
+## 30. Operating points at codes 254 and 255 failed at slow
+- Seen: with every block extracted, in the rails bench the operating points at codes 254 and 255 at
+  slow failed in gmin and source stepping and in their transient fallback, and a DC sweep of the
+  code failed at a point as well; in the ring bench (CI-like run of euptrim.toml) the operating
+  point at code 255 at slow failed the same way.
+- Cause: each code change flips level-shifter latches, which a DC solution reaches only by gmin
+  stepping, and above the hand-over at slow the fallback's 100 us transient did not settle either.
+- Fix: both benches step their codes inside one transient. The rails bench's eight codes follow the
+  search as a staircase, 3 us a code, read over the last 0.4 us of each hold (the inl bench's way):
+  0.027 LSB at slow, against 0.026 LSB by operating points with the schematic blocks. The ring
+  bench kicks OUT at code 128, steps to code 255 at 1.5 us and kicks again at 4 us: ring_decay
+  0.019 at slow.

@@ -19,4 +19,5 @@ Run with `signoff sim benches/blocks/opamp.toml opamp_cm --corner C` at commit 5
   assumed the op-amp's gain; to be looked at with the output stage.
 - The comparator's block bench (benches/blocks/comp_decide.sp) read a +0.2 mV input as low at tt:
   a systematic offset above 0.2 mV, which the open-loop gain of about 470 divides to under 1 uV at
-  the buffer's input. Not acted on.
+  the buffer's input. Not acted on then; the drawn comparator's latch was later buffered and its
+  pair resized (doc/design-notes.md, note 27), and its bench, now benches/comp.sp, reads 1 mV.
