@@ -450,8 +450,10 @@ RULES = {
     "centroid_folding_mirror_um": ("gate centroid distance, folding mirror", ON_GDS),
     "centroid_top_sources_um":    ("gate centroid distance, top current sources", ON_GDS),
 }
-SOURCES = {"every block extracted": "E", "schematic": "S", "RTL (Icarus)": "R",
-           "model against every block extracted": "M", "routed layout (OpenROAD)": "L"}
+KIT = " (kit cells from the kit's SPICE)"
+SOURCES = {"every block extracted": "E", "every block extracted" + KIT: "E", "schematic": "S",
+           "RTL (Icarus)": "R", "model against every block extracted": "M",
+           "model against every block extracted" + KIT: "M", "routed layout (OpenROAD)": "L"}
 STATUS = re.compile(r"^(?P<state>\w+): (?:[a-z ]+ on the schematic: |[a-z ]+: )?"
                     r"(?P<value>[-+0-9.eE]+) (?P<unit>\S+) \([^)]*\) at (?P<where>[^;]+?)"
                     r"(?:; (?P<n>\d+) values from (?P<lo>[-+0-9.eE]+) to (?P<hi>[-+0-9.eE]+)"

@@ -39,13 +39,17 @@ def limit(r):
 
 
 def extraction(cells):
-    """The source of a bench whose cells were read: every block extracted, or which ones were."""
-    extracted = sorted(name for name, mark in cells.items() if mark)
-    if extracted and len(extracted) == len(cells):
-        return "every block extracted"
+    """The source of a bench whose cells were read: every block (eu_*) extracted, or which ones
+    were; the kit's own cells, such as the standard cells that buffer the controller, come from
+    the kit's SPICE."""
+    blocks = {name: mark for name, mark in cells.items() if name.startswith("eu_")}
+    extracted = sorted(name for name, mark in blocks.items() if mark)
+    kit = " (kit cells from the kit's SPICE)" if len(blocks) < len(cells) else ""
+    if extracted and len(extracted) == len(blocks):
+        return "every block extracted" + kit
     if not extracted:
         return "schematic"
-    return ", ".join(extracted) + " extracted, other blocks schematic"
+    return ", ".join(extracted) + " extracted, other blocks schematic" + kit
 
 
 def block_rows(run, commit):
@@ -71,7 +75,17 @@ def block_rows(run, commit):
             if (ROOT / f).is_file():
                 for r in tomllib.loads((ROOT / f).read_text()).get("spec", []):
                     specs[r["name"]] = r
-        for item in checks.get("spec", {}).get("items", []):
+        rules = {r["name"] for r in tomllib.loads((ROOT / "signoff/layout_rules.toml").read_text()).get("spec", [])}
+        items = checks.get("spec", {}).get("items", [])
+        shared = [item for item in items if item["name"] in rules]
+        if shared:
+            states = sorted({item["status"] for item in shared})
+            text = "; ".join(f"{item['name']} {item.get('text', '').split(' (')[0]}" for item in shared)
+            lines.append(f"| {cell} | {report.get('verdict')} | {drawn} | layout rules | rules.* (layout_rules.toml) | "
+                         f"as listed | {', '.join(states)}: {text} |")
+        for item in items:
+            if item["name"] in rules or item["name"] == "corners":
+                continue
             r = specs.get(item["name"], {"figure": "-"})
             text = item.get("text", "").replace("|", "\\|")
             lines.append(f"| {cell} | {report.get('verdict')} | {drawn} | {item['name']} | {r['figure']} | "
@@ -113,7 +127,7 @@ def main(run):
         f" commit {commit} (verdict SIGNOFF {report['verdict']}); do not edit by hand. Each status is",
         "signoff's own text: the worst figure, its corner (sample N: mismatch draw N) and the source",
         "(schematic, extracted layout, model; RTL or routed layout for the logic's commands). signoff's",
-        "text says \"on the schematic\" whenever a block of the run came from SPICE; the source column",
+        "text says \"on the schematic\" whenever a cell of the run came from SPICE; the source column",
         "names the blocks that the bench simulated from their extracted layouts, and the model's rows",
         "compare the model with those transistors. A row marked open stands in signoff/pending.",
         "",
@@ -125,12 +139,14 @@ def main(run):
         status, text = verdicts.get(name, ("not run", "no item in the report"))
         bench = r["figure"].split(".")[0]
         src = ", ".join(sorted(sources.get(name, []))) or "-"
-        if src == "configured":
-            src = COMMANDS.get(bench, "command")
-        elif src == "schematic" and bench in drawn:
+        if bench in COMMANDS:
+            src = COMMANDS[bench]
+        elif bench in drawn:
             src = extraction(drawn[bench])
             if bench == "model":
                 src = "model against " + src
+        elif src == "configured":
+            src = "command"
         if name in pending:
             status = "open"
         text = text.replace("|", "\\|")
@@ -140,8 +156,13 @@ def main(run):
     s = readme.read_text()
     a, b = s.index(BEGIN), s.index(END) + len(END)
     s = s[:a] + "\n".join(lines) + s[b:]
+    blocks = block_rows(run, commit)
     a, b = s.index(BLOCKS_BEGIN), s.index(BLOCKS_END) + len(BLOCKS_END)
-    readme.write_text(s[:a] + block_rows(run, commit) + s[b:])
+    readme.write_text(s[:a] + blocks + s[b:])
+    datasheet = ROOT / "doc" / "datasheet.md"
+    s = datasheet.read_text()
+    a, b = s.index(BLOCKS_BEGIN), s.index(BLOCKS_END) + len(BLOCKS_END)
+    datasheet.write_text(s[:a] + blocks + s[b:])
 
 
 if __name__ == "__main__":

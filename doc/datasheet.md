@@ -236,6 +236,13 @@ Figures that no row holds, from the tt runs of section 7 (source E), are listed 
 | draws above 1.5 mV after calibration | 200 draws |  | 0 |  | draws | trimdc (run trimdc) |
 <!-- characteristics:end -->
 
+Each drawn block is signed off on its own as well (signoff/CELL.toml, kind analog: the kit's DRC,
+LVS against its schematic, its extraction, the layout rules of layout/rules.py and the block's own
+rows on its extracted netlist). Their rows, from the same CI run, are listed below.
+
+<!-- blocks:begin -->
+<!-- blocks:end -->
+
 Figures that the noise and rails benches print beside their rows, from the same sign-off run
 (source E), are listed below.
 
