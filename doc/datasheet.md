@@ -309,10 +309,9 @@ bench's default.
 ## 7. Typical curves
 
 Each curve is drawn by `make curves` (scripts/curves.py) from `signoff sim` runs at the tt corner
-into build/curves/, one thread a simulation and CORES simulations at a time (4 for this edition,
-`make curves CORES=4`). Every curve comes from the whole DAC's transistors with eu_core from its
-extracted layout and the other analog blocks from their schematics (source E), on nominal devices
-unless a caption names draws. The same script checks each plotted table against the figure that
+into build/curves/, one thread a simulation and CORES simulations at a time (8 for this edition,
+`make curves CORES=8`). Every curve comes from the whole DAC's transistors with every analog block
+from its extracted layout (source E), on nominal devices unless a caption names draws. The same script checks each plotted table against the figure that
 its bench printed, and writes section 5's table.
 
 <!-- runs:begin -->
