@@ -462,7 +462,10 @@ are on the extracted core unless they say otherwise.
   bench finds the hand-over by one DC sweep of the code in place of about 50 separate operating
   points (the same codes, 140 to 214 at tt); and the fault quarter_step_on_in_cal runs the short
   quarter bench (the quarter step as the offset in CAL less that in RUN) in place of trimdc's 60
-  draws.
+  draws. signoff starts the runs in the rows' order, the locked rows first, and the CI of d7793e7
+  (1851 s) ended its spec check (1426 s) on the loop at 50 pF and slow, started at 1135 s; with the
+  longest project rows first in signoff/euptrim.toml the CI of 0f44d7a took 1672 s (spec check
+  1224 s, faults 435 s), every configuration side by side.
 
 ## 30. Operating points at codes 254 and 255 failed at slow
 - Seen: with every block extracted, in the rails bench the operating points at codes 254 and 255 at
