@@ -13,13 +13,14 @@ vclk clks 0 pwl(0 0 1u 0 1.002u {dvdd} 2u {dvdd} 2.002u 0 3u 0 3.002u {dvdd} 4u 
 + 5u 0 5.002u {dvdd} 6u {dvdd} 6.002u 0 7u 0 7.002u {dvdd} 8u {dvdd} 8.002u 0)
 rclk clks clkd 200
 xls clkd clk clkb dvdd vdd 0 eu_lsup
-* inn: a VMID-like node, 1.2 V through 5 kOhm with 3 pF to ground
+* inn: VMID as eu_middiv gives it, 1.2 V through its 57 kOhm Thevenin with its 3 pF
 vmid mids 0 1.2
-rmid mids inn 5k
+rmid mids inn 57k
 cmid inn 0 3p
-* inp: the op-amp output, changed during precharge, through 200 Ohm
+* inp: the op-amp output with its 10 pF load, changed during precharge, through 200 Ohm
 vinp inps 0 pwl(0 1.201 2.5u 1.201 2.502u 1.199 4.5u 1.199 4.502u 0 6.5u 0 6.502u {vdd} 9u {vdd})
 rinp inps inp 200
+cinp inp 0 10p
 xdut inp inn clk q qb valid vdd 0 eu_comp
 * loads: q into eu_lsdown, valid into eu_calsw's NOR (about 5 fF each plus wire)
 xld q qd dvdd 0 eu_lsdown

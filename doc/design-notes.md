@@ -445,8 +445,8 @@ are on the extracted core unless they say otherwise.
 ## 28. S1 missed 0.1% of 2R by 22 times
 - Seen: benches/calsw.sp at slow: S1 (4u/0.45u NMOS with 8u/0.4u PMOS) at 1326 Ohm, 22,180 ppm of
   the corner's 2R.
-- Fix: S1 is a 128u/0.45u NMOS with a 256u/0.4u PMOS, 16 fingers each, the same ratio for a flat
-  R_on: 473 to 714 ppm over the corners (790 ppm at slow and 105 C on the schematic). It adds about
+- Fix: S1 is a 128u/0.45u NMOS in 16 fingers with a 256u/0.4u PMOS in 32, 8 um fingers, the ratio
+  of S2 to S4 for a flat R_on: 473 to 714 ppm over the corners (790 ppm at slow and 105 C on the schematic). It adds about
   0.23 pF on VLAD and INP and 0.3 pF of gate load on calb.
 
 ## 29. Every bench of the whole DAC ran 1.6 times longer with every block extracted
@@ -479,3 +479,12 @@ are on the extracted core unless they say otherwise.
   0.027 LSB at slow, against 0.026 LSB by operating points with the schematic blocks. The ring
   bench kicks OUT at code 128, steps to code 255 at 1.5 us and kicks again at 4 us: ring_decay
   0.019 at slow.
+
+## 31. The comparator's bench fed it through lighter sources than the DAC does
+- Seen: benches/comp.sp drove inn (VMID) through 5 kOhm with 3 pF and inp (OUT) through 200 Ohm
+  with no load, while eu_middiv's VMID has a Thevenin resistance of 57 kOhm and OUT carries 10 pF.
+- Fix: inn through 57 kOhm with 3 pF and inp with its 10 pF. `signoff run signoff/eu_comp.toml`
+  after it (checkout, extracted): SIGNOFF PASS, decision on 1 mV in 4.5 to 5.4 ns, no wrong
+  decision, and the kickback into VMID settling within 0.1 mV in 563 to 609 ns (51 to 56 ns behind
+  5 kOhm) against the 5 us budget. The README's and the datasheet's block rows are from the CI of
+  0f44d7a, before this change.
