@@ -50,7 +50,7 @@ meas tran itail avg i(vtail) from=18u to=20u
 meas tran vp avg v(vbp) from=18u to=20u
 meas tran vpc avg v(vbpc) from=18u to=20u
 meas tran vnc avg v(vbnc) from=18u to=20u
-let idd = (-ivdd - itail)*1e6
+let idd = -ivdd*1e6
 let itr = itail*1e6
 echo "idd_ua = $&idd"
 echo "itref_ua = $&itr"

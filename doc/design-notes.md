@@ -488,3 +488,10 @@ are on the extracted core unless they say otherwise.
   decision, and the kickback into VMID settling within 0.1 mV in 563 to 609 ns (51 to 56 ns behind
   5 kOhm) against the 5 us budget. The README's and the datasheet's block rows are from the CI of
   0f44d7a, before this change.
+
+## 32. eu_bias's current row left out the replica's tail
+- Seen: benches/bias.sp printed idd_ua as eu_bias's VDD current less itref's, 16.6 to 16.9 uA, while
+  the block's 30 uA budget (note 12) counts the 10 uA that xmb8 sends into the replica's tail.
+- Fix: idd_ua is the whole VDD current of eu_bias. `signoff run signoff/eu_bias.toml` after it
+  (checkout, extracted): SIGNOFF PASS, 27.0 to 27.6 uA. The README's and the datasheet's block rows
+  are from the CI of 0f44d7a, before this change.
