@@ -486,12 +486,11 @@ are on the extracted core unless they say otherwise.
 - Fix: inn through 57 kOhm with 3 pF and inp with its 10 pF. `signoff run signoff/eu_comp.toml`
   after it (checkout, extracted): SIGNOFF PASS, decision on 1 mV in 4.5 to 5.4 ns, no wrong
   decision, and the kickback into VMID settling within 0.1 mV in 563 to 609 ns (51 to 56 ns behind
-  5 kOhm) against the 5 us budget. The README's and the datasheet's block rows are from the CI of
-  0f44d7a, before this change.
+  5 kOhm) against the 5 us budget. The README's block rows are from the CI of d917912, after it.
 
 ## 32. eu_bias's current row left out the replica's tail
 - Seen: benches/bias.sp printed idd_ua as eu_bias's VDD current less itref's, 16.6 to 16.9 uA, while
   the block's 30 uA budget (note 12) counts the 10 uA that xmb8 sends into the replica's tail.
 - Fix: idd_ua is the whole VDD current of eu_bias. `signoff run signoff/eu_bias.toml` after it
-  (checkout, extracted): SIGNOFF PASS, 27.0 to 27.6 uA. The README's and the datasheet's block rows
-  are from the CI of 0f44d7a, before this change.
+  (checkout, extracted): SIGNOFF PASS, 27.0 to 27.6 uA. The README's block rows are from the CI of
+  d917912, after it.
