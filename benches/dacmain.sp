@@ -61,10 +61,13 @@ rd3 d3_s d3 200
 rd2 d2_s d2 200
 rd1 d1_s d1 200
 rd0 d0_s d0 200
+* power-down held low
+vpd pd_s 0 0
+rpd pd_s pd 200
 
 * the IP: analog macro and its controller
-xdut vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal cmpclk cmp out euptrim
-xctrl clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal cmpclk done dvdd 0 euptrim_ctrl
+xdut vdd 0 dvdd vref ibias dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal cmpclk cmp out pdo euptrim
+xctrl clk rst_n cmp pd d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal cmpclk done pdo dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dvdd 0 euptrim_ctrl
 * load: 10 pF || 10 kOhm; the logic outputs see a small pin load
 cl out 0 10p
 rl out 0 10k
