@@ -1,14 +1,17 @@
-euptrim coreloop: loop gain of eu_core alone as a unity-gain follower
+euptrim coreloop: loop gain of eu_core alone as a unity-gain follower, and its power-down current
 *==================================================================================================
-* coreloop.sp  phase margin of the drawn core as a follower
+* coreloop.sp  phase margin of the drawn core as a follower, and its power-down current
 *==================================================================================================
 
 *---- supplies
 vvdd vdd 0 {vdd}
+* eu_core alone draws through vcore
+vcore vdd vddc 0
 vvref vref_s 0 2.4
 rvref vref_s vref 10
 vibs ibs 0 {vdd}
-iib ibs ibias 10u
+* 10 uA with its compliance 0.5 V below VDD, so that the open pin in power-down rests near VDD
+bib ibs ibias i = 10u * tanh(max(v(ibs, ibias), 0) / 0.2)
 rib ibs ibias 10meg
 cib ibs ibias 1p
 
@@ -30,9 +33,13 @@ rtb5 high tb5 200
 rh high h 200
 rhb low hb 200
 
-*---- RUN (CAL low)
+*---- RUN (CAL low), power-down from 1 us in the transient alone
 rcal low cal 200
 rcalb high calb 200
+vpdh pdh_s 0 pwl(0 0 1u 0 1.002u {vdd})
+vpdbh pdbh_s 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rpdh pdh_s pdh 200
+rpdbh pdbh_s pdbh 200
 
 *---- input
 * Fed through the ladder's own output resistance (R, 27.4 kOhm at tt), as in the DAC.
@@ -40,10 +47,10 @@ vin vin_s 0 1.2
 rin vin_s inp 27.4k
 
 *---- core, bias and divider
-xdiv vref vmid vtrim vsw 0 eu_middiv
-xbias ibias vbp vbpc vbnc itref vdd 0 eu_bias
+xdiv vref vmid vtrim vsw pdbh 0 eu_middiv
+xbias ibias vbn vbp vbpc vbnc itref pdh pdbh vdd 0 eu_bias
 xcore inp inn out vsw vmid vtrim t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 h hb
-+ cal calb itref ibias vbp vbpc vbnc vdd 0 eu_core
++ cal calb itref vbn vbp vbpc vbnc pdh pdbh vddc 0 eu_core
 
 *---- follower loop and load
 * Injected in series at INN, whose impedance is far above the driving OUT (Middlebrook).
@@ -110,5 +117,13 @@ end
 echo "pm_deg = $&pm_min"
 echo "ugf_hz = $&ugf_min"
 echo "a0_db = $&a0_min"
+
+*---- power-down current of eu_core alone, 5 to 10 us after pdh rises
+alter vin dc = 1.2
+tran 10n 11u
+let icore = i(vcore)
+meas tran icore_pd avg icore from=6u to=11u
+let core_ipd_ua = icore_pd * 1e6
+echo "core_ipd_ua = $&core_ipd_ua"
 .endc
 .end

@@ -2,12 +2,12 @@
 * eu_middiv.sp  VREF divider for VMID, VTRIM and VSW
 *==================================================================================================
 * 120 equal rppd units (2u/14u, about 1.9 kOhm with heads), each its own instance, so the ratios hold
-* whatever the head resistance and the corner: vref-vsw 29, vsw-vmid 31, vmid-vtrim 1, vtrim-vss 59.
+* whatever the head resistance and the corner: vref-vsw 29, vsw-vmid 31, vmid-vtrim 1, vtrim-foot 59.
 * About 230 kOhm in all, 10 uA from 2.4 V. vtrim sits VREF/120 (20 mV) below vmid and sets the trim
 * step. vsw is 91/120 VREF (1.82 V): at 0.75 VREF the N pair carried 1.009% of the tail at VMID (ss,
 * 3.0 V, 105 C, wcs), 0.70% at 1.82 V, and the P tail still saturates at the hand-over's end (ss, 3.0 V,
 * -40 C).
-.subckt eu_middiv vref vmid vtrim vsw vss
+.subckt eu_middiv vref vmid vtrim vsw pdbh vss
 *---- vref to vsw, 29 units
 xr001 vref a1  vss rppd w=2u l=14u
 xr002 a1   a2  vss rppd w=2u l=14u
@@ -131,7 +131,11 @@ xr116 c54   c55 vss rppd w=2u l=14u
 xr117 c55   c56 vss rppd w=2u l=14u
 xr118 c56   c57 vss rppd w=2u l=14u
 xr119 c57   c58 vss rppd w=2u l=14u
-xr120 c58   vss vss rppd w=2u l=14u
+xr120 c58   foot vss rppd w=2u l=14u
+*---- power-down switch at the foot
+* VMID moves 5.2 uV per ohm of R_on, so 200u/0.45u: 6.1 Ohm at slow, 7.9 Ohm at fast (hot). In
+* power-down it opens, VMID, VTRIM and VSW rise to VREF, and VREF carries its leakage only.
+xmsw foot pdbh vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 *---- kickback capacitors
 * 3 pF on vmid against the comparator's kickback: 57 kOhm Thevenin, tau 0.17 us, 0.1 mV in 1.5 us.
 * vtrim gets the same, so that a disturbance on VREF moves both alike and their difference holds.

@@ -1,7 +1,7 @@
 *==================================================================================================
 * eu_opamp.sp  rail-to-rail folded-cascode buffer op-amp
 *==================================================================================================
-.subckt eu_opamp inp inn out tl tr dump vsw vdd vss ibias vbp vbpc vbnc
+.subckt eu_opamp inp inn out tl tr dump vsw vdd vss ibias vbp vbpc vbnc pdh pdbh
 
 *---- P input pair
 * 4 fingers of 10u/4u a side, each its own instance (own mismatch draw, drawn as a common centroid).
@@ -124,4 +124,18 @@ xcgp gps vdd cap_cmim w=14u l=14u
 * NMOS follower at the cascodes' gate and current density (5 uA plus trim): tracks tl and tr
 xmnd  vdd  vbnc  dump vss sg13_hv_nmos w=5u l=1u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 xmnds dump ibias vss  vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+*---- power-down clamps
+* With the bias gates clamped, every stage is off but the class-AB pair, whose gates rest on
+* unbiased diode stacks: xmabp conducted from a clamped gp to a clamped gn (9.3 uA at slow). So
+* vabp and vabn are clamped with gp and gn, and every device of the output stage is off.
+* Minimum size: off in RUN, each adds under 1 fF of junction to its node and leaks at most about
+* 50 pA (fast, 105 C); the loop's phase margin moved by under 0.1 deg.
+xmcgp  gp   pdbh vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcabp vabp pdbh vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcgn  gn   pdh  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcabn vabn pdh  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* OUT to VSS through a few kOhm: it holds an unloaded OUT low, and OUT with its 10 pF load falls
+* within 1 us
+xmcout out  pdh  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends eu_opamp

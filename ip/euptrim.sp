@@ -2,9 +2,10 @@
 * euptrim.sp  analog macro of the DAC, instances only
 *==================================================================================================
 .subckt euptrim vdd vss dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
++ pd
 * inn joins the op-amp's INN and S3/S4's side of it, which the loop benches open apart
 xblocks vdd vss dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
-+ inn inn inp vlad vmid q qb euptrim_blocks
++ inn inn inp vlad vmid q qb pd euptrim_blocks
 .ends euptrim
 
 *==================================================================================================
@@ -13,7 +14,7 @@ xblocks vdd vss dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal
 * inp, vlad, vmid, q and qb are ports only so that they keep their names in euptrim, where the
 * benches probe them.
 .subckt euptrim_blocks vdd vss dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal
-+ cmpclk cmp out inn inn_sw inp vlad vmid q qb
++ cmpclk cmp out inn inn_sw inp vlad vmid q qb pd
 
 *---- level shifters, DVDD to VDD
 xlsd0  d0     dh0  dn0   dvdd vdd vss eu_lsup
@@ -33,15 +34,17 @@ xlst5  t5     th5  tn5   dvdd vdd vss eu_lsup
 xlst6  t6     th6  tn6   dvdd vdd vss eu_lsup
 xlscal cal    calh calbh dvdd vdd vss eu_lsup
 xlsclk cmpclk clkh clkbh dvdd vdd vss eu_lsup
+* power-down: its latch comes up in power-down while DVDD is absent
+xlspd  pd     pdh  pdbh  dvdd vdd vss eu_lspd
 
 *---- ladder, divider, bias
 xlad  vref  dn0  dn1   dn2  dn3   dn4       dn5 dn6     dn7 vlad vdd vss eu_ladder
-xdiv  vref  vmid vtrim vsw  vss   eu_middiv
-xbias ibias vbp  vbpc  vbnc itref vdd       vss eu_bias
+xdiv  vref  vmid vtrim vsw  pdbh  vss  eu_middiv
+xbias ibias vbn  vbp   vbpc vbnc  itref pdh pdbh vdd vss eu_bias
 
 *---- buffer with its trim
 xcore inp inn out vsw vmid vtrim th0 th1 th2 th3 th4 th5 tn0 tn1 tn2 tn3 tn4 tn5 th6 tn6
-+ calh calbh itref ibias vbp vbpc vbnc vdd vss eu_core
++ calh calbh itref vbn vbp vbpc vbnc pdh pdbh vdd vss eu_core
 
 *---- calibration switches and comparator
 * the down-shifter inverts qb back to CMP = q
@@ -65,4 +68,7 @@ xcw12 itref vss cparasitic c=10f
 xcw13 calh  vss cparasitic c=15f
 xcw14 calbh vss cparasitic c=15f
 xcw15 clkh  vss cparasitic c=10f
+xcw16 vbn   vss cparasitic c=20f
+xcw17 pdh   vss cparasitic c=20f
+xcw18 pdbh  vss cparasitic c=20f
 .ends euptrim_blocks

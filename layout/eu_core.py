@@ -24,13 +24,14 @@ XN_PATTERN = "ABBA"      # difference mirror, 12u/40u fingers, a ptap column in 
 BUS = {
     'inn': -1.5, 'inp': 1.5, 'pl': -3.0, 'pr': 3.0, 'tl': -4.5, 'tr': 4.5,
     'vbpc': -7.0, 'na': -12.5, 'nb': -14.5, 'gp': 12.5, 'gn': 14.5, 'vdd': -17.0, 'vdd.r': 31.0,
-    'vabp': 22.0, 'vabn': 29.5, 'd1': 33.0, 'dump': 35.0, 'vbnc': 36.5, 'irm': 38.0,
+    'vabp': 22.0, 'vabn': 29.5, 'd1': 33.0, 'dump': 35.0, 'vbnc': 36.5, 'ir': 38.0,
     'vmid': 40.0, 'vtrim': 42.0, 'itref': 44.0, 'out': 45.0, 'ibias': 49.0,
     'vbp': -30.0, 'ptail': -39.7, 'vsw': -46.0, 'nsw': -48.0, 'xh': -64.35, 'xq': 7.03,
-    'vss': -62.0, 'vss.r': 62.0, 'irm.rh': -6.78,
+    'vss': -62.0, 'vss.r': 62.0, 'irm.rh': -6.78, 'd1g': 17.5, 'pdbh': 58.0, 'pdh': 60.0,
 }
 X_RIGHT = 65.5   # the right edge (the lowest rows' extent)
-TOP_PORTS = ['vbp', 'vsw', 'vdd', 'vdd.r', 'inp', 'inn', 'vbpc', 'vmid', 'vtrim', 'itref', 'vbnc', 'ibias']
+TOP_PORTS = ['vbp', 'vsw', 'vdd', 'vdd.r', 'inp', 'inn', 'vbpc', 'vmid', 'vtrim', 'itref', 'vbnc', 'ibias',
+             'pdbh', 'pdh']
 
 
 def tap_row(cv, x1, x2, y, buses=True):
@@ -76,7 +77,7 @@ def matched_row(cv, kind, w, l, x, y, pattern, a, b, source, yt, yg, tap=None):
 
 def row_low(cv, y0):
     """The difference mirror xn1/xn2, the half step's four units, xrh and the quarter step's eight
-    units under a tap of their own, over a substrate tap."""
+    units under a tap of their own, over a substrate tap; the gate lines' hold switches above them."""
     tap_row(cv, -65.5, 65.5, y0)
 
     # -- half step: four 1u/71u units in series, stacked, every other one flipped so that the
@@ -143,26 +144,41 @@ def row_low(cv, y0):
         cv.box('M1', c + 0.16, y0 + 0.5, c + 0.84, yn + 0.5, 'vss')
     fingers = []
     for k, x in enumerate(fx):
-        d = 'd1' if order[k] == 'A' else 'irm'
-        fingers.append(Mos(cv, 'n', 12, 40, 1, x, yn, d, 'd1', 'vss', rot=1))
+        d = 'd1' if order[k] == 'A' else 'ir'
+        fingers.append(Mos(cv, 'n', 12, 40, 1, x, yn, d, 'd1g', 'vss', rot=1))
     for k, f in enumerate(fingers):          # sources to the nearest ptap column
         c = cols[0] + 0.84 if k == 0 else cols[1] + 0.16 if k == 1 else cols[1] + 0.84 if k == 2 else cols[2] + 0.16
         cv.box('M1', min(c, f.x + 0.2), yn + 0.05, max(c, f.right - 0.2), yn + 0.25, 'vss')
     ymid = yn + 20.3
     for a, b in ((fingers[0], fingers[1]), (fingers[2], fingers[3])):
-        cv.box('GatPoly', a.x - 0.18, yn + 0.34, b.right + 0.18, yn + 40.34, 'd1')
+        cv.box('GatPoly', a.x - 0.18, yn + 0.34, b.right + 0.18, yn + 40.34, 'd1g')
         xc = (a.right + b.x) / 2
-        cv.contact_via(xc, ymid, 'd1')
-    cv.track('d1', ymid, fx[0] + 12.5, fx[2] + 12.5, bus='d1')
+        cv.contact_via(xc, ymid, 'd1g')
+    cv.track('d1g', ymid, fx[0] + 12.5, fx[2] + 12.5, bus='d1g')
     ytop = yn + 40.68
-    y_irm, y_d1 = ytop + 0.8, ytop + 1.4
+    y_ir, y_d1 = ytop + 0.8, ytop + 1.4
     for f in fingers:
-        yt = y_d1 if f.d == 'd1' else y_irm
+        yt = y_d1 if f.d == 'd1' else y_ir
         xc = f.x + 6
         cv.box('M1', xc - 0.1, f.sx(1), xc + 0.1, yt + 0.145, f.d)
         cv.via(xc, yt, f.d, rot=1)
-    cv.track('irm', y_irm, fx[1] + 6, fx[2] + 6, bus='irm')
-    cv.track('d1', y_d1, fx[0] + 6, fx[3] + 6, bus='d1')
+
+    # -- hold switches, left of the mirror under its drain tracks: xsl from ir to the gate line
+    # irm (at xrh's bus), xsd from d1 to d1g; both gates on pdbh
+    ys = y_ir - 3.48
+    y_pd, y_line = ys + 2.2, ys + 2.8
+    xsl = Mos(cv, 'n', 1, 0.45, 1, -5.0, ys, 'irm', 'pdbh', 'ir')
+    xsd = Mos(cv, 'n', 1, 0.45, 1, 1.0, ys, 'd1g', 'pdbh', 'd1')
+    for m in (xsl, xsd):
+        m.gate(y_pd)
+        m.sd(1, y_line)
+    xsl.sd(0, y_ir)
+    xsd.sd(0, y_d1)
+    cv.track('irm', y_line, xsl.sx(1), xsl.sx(1), bus='irm.rh')
+    cv.track('d1g', y_line, xsd.sx(1), xsd.sx(1), bus='d1g')
+    cv.track('pdbh', y_pd, xsl.gx(0), xsd.gx(0), bus='pdbh')
+    cv.track('ir', y_ir, xsl.sx(0), fx[2] + 6, bus='ir')
+    cv.track('d1', y_d1, xsd.sx(0), fx[3] + 6, bus='d1')
     return y_d1 + 0.15
 
 
@@ -171,7 +187,7 @@ UNIT_ORDER = ['dL', 'xd1', 'xd2', 'xd3', 'xut', 'xlt', 'xu0', 'xl0', 'xu1', 'xl1
               'xu3', 'xl3', 'xu4', 'xl4', 'xu5', 'xl5', 'xs0', 'xs1', 'xs2', 'xs3', 'xs4', 'dR']
 UNIT_NETS = {  # name: (drain, source); every gate is iref (irm) but the dummies'
     'xs4': ('n4', 'vss'), 'xs3': ('n3', 'n4'), 'xs2': ('n2', 'n3'), 'xs1': ('n1', 'n2'), 'xs0': ('n0', 'n1'),
-    'xlt': ('mt', 'n0'), 'xut': ('xt', 'mt'), 'xd1': ('irm', 'da'), 'xd2': ('da', 'db'), 'xd3': ('db', 'vss'),
+    'xlt': ('mt', 'n0'), 'xut': ('xt', 'mt'), 'xd1': ('ir', 'da'), 'xd2': ('da', 'db'), 'xd3': ('db', 'vss'),
     'dL': ('vss', 'vss'), 'dR': ('vss', 'vss'),
     **{f'xl{k}': (f'm{k}', 'vss' if k == 5 else f'n{k}') for k in range(6)},
     **{f'xu{k}': (f'x{k}', f'm{k}') for k in range(6)},
@@ -236,13 +252,13 @@ def row_trim(cv, y0, gate_columns):
     contacts = [xs['xs4'] + 4.45] + [xs[n] - 0.5 for n in ('xut', 'xu0', 'xu1', 'xu2', 'xu3', 'xu4', 'xu5')]
     for x in contacts:
         cv.contact_via(x, ymid, 'irm')
-    cv.track('irm', ymid, xs['xd1'] - 0.8, contacts[0], bus='irm')
-    cv.track('irm', ymid, xs['xd1'] - 0.8, contacts[0], bus='irm.rh')
-    # xd1's drain (irm) to the gate line, in the gap left of it
-    xg = xs['xd1'] - 0.8
-    cv.box('M1', xg - 0.1, ymid - 0.2, xg + 0.1, u['xd1'].sx(1) + 0.08, 'irm')
-    cv.box('M1', xg - 0.1, u['xd1'].sx(1) - 0.08, xs['xd1'] + 0.3, u['xd1'].sx(1) + 0.08, 'irm')
-    cv.via(xg, ymid, 'irm', rot=1)
+    cv.track('irm', ymid, contacts[1], contacts[0], bus='irm.rh')
+    # xd1's drain (ir), in the gap left of it, to a track of its own beside the gate line
+    xg, y_ir = xs['xd1'] - 0.8, ymid + 0.6
+    cv.box('M1', xg - 0.1, y_ir - 0.2, xg + 0.1, u['xd1'].sx(1) + 0.08, 'ir')
+    cv.box('M1', xg - 0.1, u['xd1'].sx(1) - 0.08, xs['xd1'] + 0.3, u['xd1'].sx(1) + 0.08, 'ir')
+    cv.via(xg, y_ir, 'ir', rot=1)
+    cv.track('ir', y_ir, xg, xg, bus='ir')
     # dummies: gate, drain and source to vss on their outer side
     for name, side in (('dL', -1), ('dR', 1)):
         m = u[name]
@@ -385,8 +401,9 @@ def row_npair(cv, y0):
 
 def row_mirror(cv, y0):
     """xmn1/xmn2 interdigitated (MN_PATTERN) on the axis, the cascodes xmn3|xmn4 beside them,
-    xmfn|xmabn and xmno at the ends, over a substrate tap (y0 is the tap's bottom)."""
-    tap_row(cv, -49.0, 49.0, y0)
+    xmfn|xmabn and xmno at the ends, the clamps of out, gn and vabn right of xmno, over a
+    substrate tap (y0 is the tap's bottom)."""
+    tap_row(cv, -49.0, 54.5, y0)
     yt0 = y0 + 0.5
     y = y0 + 1.8
     yt = {k: y + v for k, v in dict(tl=1.2, tr=1.8, nb=2.4, gn=2.4, na=3.0, gp=3.0, out=3.6).items()}
@@ -421,13 +438,24 @@ def row_mirror(cv, y0):
     mno.gate(yg['gn'])
     mno.down(0, yt0)
     mno.sd(1, yt['out'])
+    # power-down clamps to vss: xmcout, xmcgn, xmcabn
+    clamps = [Mos(cv, 'n', 1, 0.45, 1, x, y, d, 'pdh', 'vss')
+              for x, d in ((49.2, 'out'), (50.9, 'gn'), (52.6, 'vabn'))]
+    mcout, mcgn, mcabn = clamps
+    for m in clamps:
+        m.gate(yg['nb'])
+        m.down(0, yt0)
+    mcout.sd(1, yt['out'])
+    mcgn.sd(1, yt['gn'])
+    mcabn.sd(1, yg['vabn'])
     cv.track('nb', yt['nb'], mfn.sx(0), mn3.sx(3), bus='nb')
     cv.track('na', yt['na'], mfn.sx(1), mfn.sx(1), bus='na')
-    cv.track('gn', yt['gn'], mn4.sx(1), mabn.sx(0), bus='gn')
+    cv.track('gn', yt['gn'], mn4.sx(1), mcgn.sx(1), bus='gn')
     cv.track('gp', yt['gp'], mabn.sx(1), mabn.sx(1), bus='gp')
-    cv.track('out', yt['out'], mno.sx(1), mno.sx(1), bus='out')
-    cv.track('vabn', yg['vabn'], mfn.gx(0), mabn.gx(0), bus='vabn')
+    cv.track('out', yt['out'], mno.sx(1), mcout.sx(1), bus='out')
+    cv.track('vabn', yg['vabn'], mfn.gx(0), mcabn.sx(1), bus='vabn')
     cv.track('gn', yg['gn'], mno.gx(0), mno.gx(0), bus='gn')
+    cv.track('pdh', yg['nb'], mcout.gx(0), mcabn.gx(0), bus='pdh')
     return yg['gn'] + 0.15
 
 
@@ -490,11 +518,12 @@ def row_snubber(cv, y0, yc):
 
 def row_casc(cv, y0):
     """The PMOS cascodes xmp3 (pl well) | xmp4 (pr well) mirrored about the axis, xmfp | xmabp
-    mirrored in the vdd wells beside them, xmpo and the class-AB bias PMOS on the right."""
+    mirrored in the vdd wells beside them, xmpo and the class-AB bias PMOS on the right, and the
+    clamps of gp and vabp in a vdd well of their own further right."""
     y = y0 + 2.12
     yt = {k: y + v for k, v in dict(na=0.8, gp=0.8, pl=1.4, pr=1.4, nb=2.0, gn=2.0, vdd=2.6,
                                       nabp=3.2, out=4.4).items()}
-    yg = {k: y + v for k, v in dict(vbpc=11.2, vabp=11.8, gp=12.4).items()}
+    yg = {k: y + v for k, v in dict(vbpc=11.2, pdbh=11.2, vabp=11.8, gp=12.4).items()}
     ytop = y + 13.0
     mp3 = Mos(cv, 'p', 40, 1, 4, -9.24, y, 'na', 'vbpc', 'pl')
     mp4 = Mos(cv, 'p', 40, 1, 4, 3.42, y, 'gp', 'vbpc', 'pr')
@@ -542,6 +571,19 @@ def row_casc(cv, y0):
     cv.track('vbpc', yg['vbpc'], mp3.gx(2), mp4.gx(2), bus='vbpc')
     cv.track('vabp', yg['vabp'], mfp.gx(0), mabpr.sx(1), bus='vabp')
     cv.track('gp', yg['gp'], mpo.gx(1), mpo.gx(1), bus='gp')
+
+    # power-down clamps to vdd: xmcgp, xmcabp
+    mcgp = Mos(cv, 'p', 1, 0.45, 1, 52.12, y, 'gp', 'pdbh', 'vdd')
+    mcabp = Mos(cv, 'p', 1, 0.45, 1, 53.92, y, 'vabp', 'pdbh', 'vdd')
+    for m in (mcgp, mcabp):
+        m.gate(yg['pdbh'])
+        m.sd(0, yt['vdd'])
+        m.sd(1, yg[m.d])
+    well(cv, 'vdd', 50.0, yw0, 57.2, yw1, [yt['vdd']], [(mcgp.x - 0.45, y - 0.45, mcabp.right + 0.45, y + 1.7)])
+    cv.track('vdd', yt['vdd'], 50.0 + 1.12, 57.2 - 1.12, bus='vdd.r')
+    cv.track('gp', yg['gp'], mpo.gx(1), mcgp.sx(1), bus='gp')
+    cv.track('vabp', yg['vabp'], mabpr.sx(1), mcabp.sx(1), bus='vabp')
+    cv.track('pdbh', yg['pdbh'], mcgp.gx(0), mcabp.gx(0), bus='pdbh')
     return yw1
 
 
@@ -549,11 +591,11 @@ def row_pairs(cv, y0):
     """The P pair (P_PATTERN between two dummies) in its ptail well on the axis; the replica
     xp1/xp2 between two dummies in its itref well on the right, in the same orientation."""
     y = y0 + 2.12
-    yt = {k: y + v for k, v in dict(ptail=1.0, tr=1.6, tl=2.2, itref=1.0, d1=1.6, irm=2.2).items()}
+    yt = {k: y + v for k, v in dict(ptail=1.0, tr=1.6, tl=2.2, itref=1.0, d1=1.6, ir=2.2).items()}
     yg = {k: y + v for k, v in dict(inp=11.2, inn=11.8, vmid=11.2, vtrim=11.8).items()}
     ytop = y + 12.6
     fingers = matched_row(cv, 'p', 10, 4, -26.1, y, P_PATTERN, ('tr', 'inp'), ('tl', 'inn'), 'ptail', yt, yg)
-    rep = matched_row(cv, 'p', R_FINGER_W, 4, 32.94, y, R_PATTERN, ('d1', 'vmid'), ('irm', 'vtrim'), 'itref',
+    rep = matched_row(cv, 'p', R_FINGER_W, 4, 32.94, y, R_PATTERN, ('d1', 'vmid'), ('ir', 'vtrim'), 'itref',
                       yt, yg)
     yw1 = ytop + 1.62
     well(cv, 'ptail', -28.22, y0, 28.22, yw1, [yt['ptail']],
@@ -567,7 +609,7 @@ def row_pairs(cv, y0):
     cv.track('inp', yg['inp'], fingers[1].x, fingers[-2].right, bus='inp')
     cv.track('inn', yg['inn'], fingers[1].x, fingers[-2].right, bus='inn')
     cv.track('itref', yt['itref'], 30.82 + 1.12, xw - 1.12, bus='itref')
-    for net, yy, pick in (('d1', yt['d1'], lambda m: m.sx(1)), ('irm', yt['irm'], lambda m: m.sx(1)),
+    for net, yy, pick in (('d1', yt['d1'], lambda m: m.sx(1)), ('ir', yt['ir'], lambda m: m.sx(1)),
                           ('vmid', yg['vmid'], lambda m: m.gx(0)), ('vtrim', yg['vtrim'], lambda m: m.gx(0))):
         xs_net = [pick(m) for m in rep if net in (m.d, m.g)]
         cv.track(net, yy, min(xs_net), max(xs_net), bus=net)

@@ -123,8 +123,10 @@ def inverter(cv):
 
 # ==================================================================================================
 
-def draw():
-    cv = Canvas('eu_lsup')
+def shifter(name, y_top=21.82):
+    """The shifter in a new top cell named name, its output lines and thick oxide up to y_top;
+    returns the canvas and the points of each side (keys -1 and +1) that side() returns."""
+    cv = Canvas(name)
     ptap(cv, 'vss', -5.5, 0.0, 5.5, 1.0)
     x = {sign: side(cv, sign) for sign in (-1, 1)}
     for node, sign in (('xl', -1), ('xh', 1)):
@@ -136,7 +138,7 @@ def draw():
     ntap(cv, 'vdd', -5.5, 19.7, 5.5, 20.7)
     cv.box('NWell', -6.12, 14.4, 6.12, 21.32)
     cv.box('pSD', -5.21, Y_PMOS - 0.4, 5.21, 19.6)
-    y_top, y_bottom = 21.82, -8.3
+    y_bottom = -8.3
 
     # -- thick gate oxide over the VDD devices and the substrate tap only
     cv.box('TGO', -7.0, Y_TGO, 7.0, y_top)
@@ -151,7 +153,11 @@ def draw():
     cv.text('M1T', 0.0, 20.2, 'vdd')
     cv.text('M1T', 0.0, 0.5, 'vss')
     cv.text('M1T', 0.0, -6.7, 'dvdd')
-    return cv
+    return cv, x
+
+
+def draw():
+    return shifter('eu_lsup')[0]
 
 
 if __name__ == '__main__':

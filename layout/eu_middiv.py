@@ -7,11 +7,12 @@
 # which is its own mirror image; the centre row holds xr061 at the array's centre and is offset by
 # half a pitch. Units in a row are joined head to head by Metal1 where they are neighbours and by
 # Metal2 tracks between the rows otherwise; a row's chain passes to the next row by a Metal3 lane
-# beside the array.
+# beside the array. The power-down switch stands above the upper capacitor, beside the chain's foot
+# (the top right of row 4), its sources on a substrate tap that runs to the vss line.
 import sys
 from collections import defaultdict
 
-from primitives import Canvas, pcell, ptap, size, write
+from primitives import Canvas, Mos, pcell, ptap, size, write
 
 # ---- rows, bottom to top (A upper half, B lower half, X xr061, D dummy)
 ROW = 'ABBA' * 6
@@ -29,13 +30,17 @@ TRACK_PITCH = 0.6
 LEVELS = 5               # Metal2 tracks stacked in each gap between rows
 STRAP_X = 37.5           # the vss straps over the row ends' dummies
 CAP = 45.0
+X_SWITCH, Y_SWITCH = 50.0, 50.0   # lower left corner of the switch's activ
+FOOT_X = 45.5            # Metal3 line from the chain's foot up to the switch's drains
+PDBH_X = 68.0            # Metal3 line of the switch's gate up to the top edge
 
 # ---- wiring, in chain order from vref
 # A runs from row 4 down to row 0 and ends in the centre row, where B starts; B then runs from row
 # 0 up. Columns count from the left of ROWS[row], without the ring. A track lies in the gap beside
 # the heads that it joins (gap g is below row g), and level 0 is the gap's lowest. A node that
 # changes rows has a track in each gap, joined on its Metal3 lane. The vss tracks (from the last
-# unit and from the centre row's inner dummy) end on the strap at +STRAP_X.
+# unit and from the centre row's inner dummy) end on the strap at +STRAP_X; the foot's track runs on
+# to FOOT_X.
 # node, row and end of its heads, their columns, Metal2 level (M1 a jumper), Metal3 lane x (um)
 WIRES = [
     # node    row end       columns   level lane
@@ -167,7 +172,7 @@ WIRES = [
     ('n117',  4,  'bottom', (17, 18), 'M1', None),
     ('n118',  4,  'top',    (18, 21), 0,    None),
     ('n119',  4,  'bottom', (21, 22), 'M1', None),
-    ('vss',   4,  'top',    (22,),    0,    None),
+    ('foot',  4,  'top',    (22,),    0,    None),
     ('vss',   2,  'top',    (14,),    2,    None),
 ]
 
@@ -176,6 +181,35 @@ def centres(row):
     """x of each unit's centre in row (index into ROWS); the centre row is offset by half a pitch."""
     n = len(ROWS[row])
     return [PITCH_X * (k - (n - 1) / 2) for k in range(n)]
+
+
+def switch(cv, y_foot, y_top, x_vss):
+    """The power-down switch (20 fingers of 10u/0.45u) over its tap, its drains on the foot's
+    Metal2 track and its gates on pdbh's, both above it."""
+    m = Mos(cv, 'n', 200, 0.45, 20, X_SWITCH, Y_SWITCH, 'foot', 'pdbh', 'vss')
+    y_tap = Y_SWITCH - 1.0
+    ptap(cv, 'vss', X_SWITCH - 0.3, y_tap - 0.5, x_vss + 0.5, y_tap + 0.5)
+    for i in range(0, m.ng + 1, 2):
+        m.down(i, y_tap)
+    y_drain, y_gate = m.top + 1.2, m.top + 1.8
+    m.sd_all('foot', y_drain)
+    m.gate(y_gate, fingers=range(0, m.ng, 2))
+    cv.box('TGO', X_SWITCH - 1.3, y_tap - 1.5, m.right + 1.0, m.top + 1.0)
+
+    # -- the foot from its track in the gap above row 4, and its probe label
+    cv.track('foot', y_drain, FOOT_X - 0.15, m.sx(m.ng - 1))
+    cv.via(FOOT_X, y_drain, 'foot', 'M2', 'M3')
+    cv.via(FOOT_X, y_foot, 'foot', 'M2', 'M3')
+    cv.vw('M3', FOOT_X, y_foot - 0.15, y_drain + 0.15, 'foot')
+    cv.text('M3T', FOOT_X, y_drain - 0.5, 'foot')
+
+    # -- gates up to the top edge, the tap to the vss line
+    cv.track('pdbh', y_gate, m.gx(0), PDBH_X + 0.15)
+    cv.via(PDBH_X, y_gate, 'pdbh', 'M2', 'M3')
+    cv.vw('M3', PDBH_X, y_gate - 0.15, y_top, 'pdbh')
+    cv.text('M3T', PDBH_X, y_top - 0.2, 'pdbh')
+    cv.via(x_vss, y_tap, 'vss', 'M1', 'M3')
+    return y_tap
 
 
 # ==================================================================================================
@@ -258,6 +292,9 @@ def draw():
         if net == 'vss':
             xs.append(STRAP_X)
             cv.via(STRAP_X, y, 'vss', rot=1)
+        if net == 'foot':
+            xs.append(FOOT_X + 0.15)
+            y_foot = y
         if lane is not None:
             xs.append(lane)
         x1, x2 = min(xs), max(xs)
@@ -288,7 +325,8 @@ def draw():
         cv.box('M4', x_vss - 0.15, ym - 0.25, x_vss + 0.15, ym + 0.25, 'vss')
     ptap(cv, 'vss', -STRAP_X - 0.5, y_strip, x_vss + 0.5, y_strip + 1.0)
     cv.via(x_vss, y_strip + 0.5, 'vss', 'M1', 'M3')
-    cv.vw('M3', x_vss, y_strip + 0.25, y_cap['vmid'] + CAP / 2 + 0.15, 'vss')
+    y_tap = switch(cv, y_foot, y_top, x_vss)
+    cv.vw('M3', x_vss, y_strip + 0.25, y_tap + 0.15, 'vss')
     cv.text('M3T', x_vss, y_strip + 0.5, 'vss')
 
     # -- lanes: vref and vsw up to the top edge, where their labels sit

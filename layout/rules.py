@@ -643,11 +643,12 @@ def ladder_legs(bodies, mos_terminals, count):
     return legs
 
 
-def divider_chain(bodies, start, stop, used):
-    """The units in series from net start to net stop, each node on the way touching two units."""
+def divider_chain(bodies, start, stop, used, mos_terminals=None):
+    """The units in series from net start to net stop, each node on the way touching two units. With
+    mos_terminals, the chain also ends on a node that a MOS touches (a switch at its foot)."""
     by_net = bodies_by_net(bodies)
     chain, node = [], start
-    while node != stop:
+    while node != stop and not (mos_terminals and mos_terminals.get(node, 0)):
         onward = [b for b in by_net.get(node, []) if id(b) not in used and b.other(node) != node]
         if len(onward) != 1 or len(chain) > len(bodies):
             raise RulesError(f"eu_middiv: {len(onward)} units lead on from a node of the chain, not one")
@@ -672,7 +673,7 @@ def resistor_figures(layout, top):
     vref, vmid, vtrim, vss = (net_named(bodies, name, "eu_middiv") for name in ("vref", "vmid", "vtrim", "vss"))
     used = set()
     upper = divider_chain(bodies, vref, vmid, used)
-    lower = divider_chain(bodies, vmid, vss, used)
+    lower = divider_chain(bodies, vmid, vss, used, mos_terminals)
     unit = [b for b in bodies if set(b.ends) == {vmid, vtrim}]
     if len(unit) != 1:
         raise RulesError(f"eu_middiv: {len(unit)} units between vmid and vtrim, not one")

@@ -581,13 +581,14 @@ def test_ladder_needs_vlad():
         resistors(drawing)
 
 
-def divider(order):
+def divider(order, foot=False):
     """A divider chain vref - a - vmid - vtrim - b - vss of units named by order's letters:
-    U upper (vref to vmid), T the dV unit, L lower (vtrim to vss), D a dummy on vss."""
+    U upper (vref to vmid), T the dV unit, L lower (vtrim to vss), D a dummy on vss. With foot, the
+    chain ends on the drain of a switch in place of vss."""
     drawing = Drawing("eu_middiv")
     upper = [f"_u{k}" for k in range(order.count("U") + 1)]
     lower = [f"_l{k}" for k in range(order.count("L") + 1)]
-    upper[0], upper[-1], lower[0], lower[-1] = "vref", "vmid", "vtrim", "vss"
+    upper[0], upper[-1], lower[0], lower[-1] = "vref", "vmid", "vtrim", "_foot" if foot else "vss"
     units, u, l = [], 0, 0
     for letter in order:
         if letter == "U":
@@ -601,7 +602,11 @@ def divider(order):
         else:
             units.append(("vss", "vss"))
     nets = sorted({net for unit in units for net in unit})
-    resistor_row(drawing, units, {net: UNIT_LENGTH + 3 + 1.5 * k for k, net in enumerate(nets)})
+    buses = {net: UNIT_LENGTH + 3 + 1.5 * k for k, net in enumerate(nets)}
+    resistor_row(drawing, units, buses)
+    if foot:
+        # right of the row, its drain column clear of every unit's
+        switch(drawing, len(units) * UNIT_PITCH - 1.95, -40, buses["_foot"])
     return drawing
 
 
@@ -614,6 +619,12 @@ def test_divider_centroids(order, halves, unit):
     figures = resistors(divider(order))
     assert figures["centroid_divider_halves_um"] == pytest.approx(halves, abs=1e-3)
     assert figures["centroid_dv_unit_um"] == pytest.approx(unit, abs=1e-3)
+
+
+def test_divider_chain_ends_on_its_switch():
+    figures = resistors(divider("DUULTLUUD", foot=True))
+    assert figures["centroid_divider_halves_um"] == pytest.approx(0, abs=1e-3)
+    assert figures["centroid_dv_unit_um"] == pytest.approx(0, abs=1e-3)
 
 
 def test_divider_needs_a_dv_unit():

@@ -7,13 +7,13 @@ vbs vbs 0 {vdd}
 ib vbs ibias dc 10u
 rib vbs ibias 10meg
 cib vbs ibias 1p
-xb ibias vbp vbpc vbnc itref vdd 0 eu_bias
+xb ibias vbn vbp vbpc vbnc itref 0 vdd vdd 0 eu_bias
 vit itref 0 2.2
 vin vin 0 dc 1.2
 rin vin inp 100
 vsws vsws 0 1.82
 rsw vsws vsw 10k
-xa inp out out tl tr dump vsw vdd 0 ibias vbp vbpc vbnc eu_opamp
+xa inp out out tl tr dump vsw vdd 0 vbn vbp vbpc vbnc 0 vdd eu_opamp
 cl out 0 10p
 rl out 0 10k
 * trim stand-ins: currents sunk out of tl, tr and dump (0 unless altered)

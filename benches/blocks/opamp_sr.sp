@@ -7,14 +7,14 @@ vbs vbs 0 {vdd}
 ib vbs ibias dc 10u
 rib vbs ibias 10meg
 cib vbs ibias 1p
-xb ibias vbp vbpc vbnc itref vdd 0 eu_bias
+xb ibias vbn vbp vbpc vbnc itref 0 vdd vdd 0 eu_bias
 vit itref 0 2.2
 * input steps with 2 ns edges through 100 Ohm
 vin vin 0 pwl(0 0.05 2u 0.05 2.002u 2.35 6u 2.35 6.002u 0.05 10u 0.05)
 rin vin inp 100
 vsws vsws 0 1.82
 rsw vsws vsw 10k
-xa inp out out tl tr dump vsw vdd 0 ibias vbp vbpc vbnc eu_opamp
+xa inp out out tl tr dump vsw vdd 0 vbn vbp vbpc vbnc 0 vdd eu_opamp
 cl out 0 10p
 rl out 0 10k
 .option method=gear reltol=1e-4

@@ -7,11 +7,11 @@ vdd vdd 0 {vdd}
 * VREF through 10 Ohm into the divider
 vref vrefs 0 2.4
 rref vrefs vref 10
-xdiv vref vmid vtrim vsw 0 eu_middiv
+xdiv vref vmid vtrim vsw vdd 0 eu_middiv
 * replica tail: 10 uA from vdd (eu_bias's PMOS output), 10 MOhm across it
 itref vdd itref 10u
 ritref vdd itref 10meg
-xref vmid vtrim itref irm irh vdd 0 eu_trimref
+xref vmid vtrim itref irm irh vdd vdd 0 eu_trimref
 xm2m irm b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 tl tr dump vdd 0 eu_m2m
 xhs irh h hb cal calb tl tr dump vdd 0 eu_halfstep
 * folding nodes and dump: bench sources through 1 kOhm (the op-amp's job); dump may be offset by doff
