@@ -32,11 +32,20 @@ logic-bench: build/logic/tb_euptrim_ctrl.vvp
 reset-test: build/logic/tb_reset.vvp
 	vvp -n $<
 
-# the controller through the kit's stock ORFS flow (about a minute), routed in build/flow/orfs;
-# prints its slack at slow and fast and its router and antenna violations
-.PHONY: flow
-flow:
-	bash flow/run.sh
+# the controller through the kit's stock ORFS flow (about a minute), routed in build/flow/orfs,
+# with its GDS and its CDL (OpenROAD's write_cdl) in build/flow. The flow bench and the leakage
+# bench ask for it side by side, so it is built under a lock, once: the second make waits and
+# finds the CDL up to date. flow prints the slack at slow and fast and the router and antenna
+# violations.
+.PHONY: flow routed
+FLOW_SOURCES := rtl/euptrim_ctrl.sv $(wildcard flow/*)
+routed:
+	mkdir -p build/flow
+	flock build/flow/lock $(MAKE) -s build/flow/euptrim_ctrl.cdl
+build/flow/euptrim_ctrl.cdl: $(FLOW_SOURCES)
+	bash flow/run.sh route
+flow: routed
+	bash flow/run.sh figures
 
 # the project's own measurement code
 test:
@@ -103,7 +112,7 @@ model-draws: layout model
 # every drawn block, each by its own script from the kit's PCells (KLayout's Python module):
 # build/layout/CELL.gds from layout/CELL.py
 PYTHON_EXE ?= /opt/eda/bin/python3
-LEAVES := eu_core eu_ladder eu_middiv eu_comp eu_calsw eu_bias eu_lsup eu_lsdown
+LEAVES := eu_core eu_ladder eu_middiv eu_comp eu_calsw eu_bias eu_lsup eu_lspd eu_lsdown
 # The kit's PCell library writes preprocessed modules into the temporary folder under fixed names
 # and deletes them, so two draws at once (the faults' builds) race: each draw gets its own folder.
 define draw

@@ -15,10 +15,12 @@ vcal cal_s 0 0
 rcal cal_s cal 200
 vcck cck_s 0 0
 rcck cck_s cmpclk 200
+vpd pd_s 0 0
+rpd pd_s pd 200
 
 *---- the macro, opened at INN
 xmac vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
-+ inn_op inn_sw inp vlad vmid q qb euptrim_blocks
++ inn_op inn_sw inp vlad vmid q qb pd euptrim_blocks
 vinj inn_op inn_sw dc 0 ac 1
 cl   out 0 {cl}
 rl   out 0 10k
@@ -60,10 +62,10 @@ xmpt rpt  cvbp cvdd cvdd sg13_hv_pmos w=80u l=2u
 
 .control
 set numdgt=10
-* An operating point that gmin and source stepping miss falls back to a transient one. Its default
+* An operating point that gmin stepping misses falls back to a transient one. Its default
 * (100 ns steps for 10 us) failed at slow and codes 208-240; 10 ns steps for 100 us settle OUT to
-* within 0.03 mV of VLAD there.
-optran 1 1 1 10n 100u 0
+* within 0.03 mV of VLAD there. Source stepping is skipped, as for every bench of the macro.
+optran 0 1 0 10n 100u 0
 .include $ROOT/benches/common/balanced.ctl
 setplot const
 

@@ -34,7 +34,9 @@ vcal cal_s 0 pwl(0 {dvdd} 10u {dvdd} 10.002u 0)
 rcal cal_s cal 200
 vcck cck_s 0 pwl(0 0 1u 0 1.002u {dvdd})
 rcck cck_s cmpclk 200
-xdut vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out euptrim
+vpd pd_s 0 0
+rpd pd_s pd 200
+xdut vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out pd euptrim
 cl out 0 10p
 rl out 0 10k
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}

@@ -24,11 +24,18 @@ let word = $k6*64 + $k5*32 + $k4*16 + $k3*8 + $k2*4 + $k1*2 + $k0
 echo "offset_cal_mv = $&ocal"
 echo "offset_cal_signed_mv = $&ocals"
 echo "trim_word = $&word"
-*---- balanced trim, untrimmed offset
+*---- untrimmed offset
+* In RUN the quarter step joins tl, s/4 off the balanced word c = 31, h = 1, so the untrimmed offset
+* is the mean of RUN at c = 31 with h = 1 and with h = 0.
 .include $ROOT/benches/common/balanced.ctl
 op
-let oraw = 1e3*abs(v(out) - v(xdut.vlad))
-let oraws = 1e3*(v(out) - v(xdut.vlad))
+let oh1 = v(out) - v(xdut.vlad)
+set oh1 = "$&oh1"
+alter vt6 dc = 0
+op
+let oh0 = v(out) - v(xdut.vlad)
+let oraw = 1e3*abs($oh1 + oh0)/2
+let oraws = 1e3*($oh1 + oh0)/2
 echo "offset_raw_mv = $&oraw"
 echo "offset_raw_signed_mv = $&oraws"
 .endc

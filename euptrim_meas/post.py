@@ -26,6 +26,13 @@ INL_HOLD = 1e-6
 SETTLE_UP = 10e-6
 SETTLE_DOWN = 30e-6
 SETTLE_END = 50e-6
+# pd's timeline (benches/pd.sp): each cycle's code from CODE_AT, PD high from PD_RISE to PD_FALL,
+# held until END; ipd is the mean over IPD_WINDOW from PD_IPD_DELAY after PD rises
+PD_CYCLES = ({"code": 255, "code_at": 1e-6, "rise": 10e-6, "fall": 26e-6, "end": 56e-6},
+             {"code": 4, "code_at": 56e-6, "rise": 61e-6, "fall": 77e-6, "end": 107e-6})
+PD_IPD_DELAY = 10e-6
+PD_IPD_WINDOW = 5e-6
+PD_IDD_WINDOW = 2e-6              # idd before PD and at the end of each cycle
 
 
 def _dir():
@@ -114,7 +121,50 @@ def post_settle(d):
     emit("settle_us", 1e6 * max(up, down))
 
 
-POSTS = {"inl": post_inl, "trim": post_trim, "dacmain": post_dacmain, "settle": post_settle}
+def post_pd(d):
+    names = ["out", "vlad", "vref", "dvdd", "pd", "idd", "ivref", "iibias"]
+    t, w = read_wrdata(d / "pd.txt", names)
+    lsb = float(np.median(w["vref"])) / 256
+    level = 0.5 * float(np.median(w["dvdd"]))
+    offset = w["out"] - w["vlad"]
+    supply = w["idd"] + w["ivref"] + w["iibias"]
+    figures = {"ipd_ua": [], "wake_us": [], "wake_offset_us": [], "overshoot_lsb": [],
+               "idd_change_pct": []}
+    for cycle in PD_CYCLES:
+        rise = waves.first_crossing(t, w["pd"], level, after=cycle["rise"] - 1e-6)
+        fall = waves.first_crossing(t, w["pd"], level, rising=False, after=cycle["rise"])
+        if rise is None or fall is None or abs(rise - cycle["rise"]) > 1e-7 \
+                or abs(fall - cycle["fall"]) > 1e-7:
+            raise MeasureError(f"PD does not rise at {cycle['rise']} s and fall at {cycle['fall']} s")
+        start = rise + PD_IPD_DELAY
+        ipd = waves.mean_over(t, supply, start, start + PD_IPD_WINDOW)
+        before = cycle["rise"] - 0.05e-6
+        idd_before = waves.mean_over(t, w["idd"], before - PD_IDD_WINDOW, before)
+        idd_after = waves.mean_over(t, w["idd"], cycle["end"] - PD_IDD_WINDOW, cycle["end"])
+        offset_before = waves.mean_over(t, offset, before - PD_IDD_WINDOW, before)
+        final = waves.value_at(t, w["out"], cycle["end"])
+        sel = (t >= fall) & (t <= cycle["end"])
+        figures["ipd_ua"].append(1e6 * ipd)
+        figures["wake_us"].append(1e6 * waves.settle_time(t, w["out"], fall, cycle["end"], 0.5 * lsb))
+        figures["wake_offset_us"].append(1e6 * waves.settle_time(t, offset, fall, cycle["end"], 1e-4,
+                                                                 final=offset_before))
+        figures["overshoot_lsb"].append(max(0.0, float(np.max(w["out"][sel]) - final) / lsb))
+        figures["idd_change_pct"].append(100 * abs(idd_after - idd_before) / idd_before)
+        code = cycle["code"]
+        emit(f"ipd_{code}_ua", figures["ipd_ua"][-1])
+        emit(f"wake_{code}_us", figures["wake_us"][-1])
+        emit(f"wake_offset_{code}_us", figures["wake_offset_us"][-1])
+        emit(f"overshoot_{code}_lsb", figures["overshoot_lsb"][-1])
+        emit(f"idd_before_{code}_ua", 1e6 * idd_before)
+        emit(f"idd_change_{code}_pct", figures["idd_change_pct"][-1])
+        emit(f"offset_before_{code}_mv", 1e3 * offset_before)
+    emit("ipd_ua", figures["ipd_ua"][0])
+    for name in ("wake_us", "wake_offset_us", "overshoot_lsb", "idd_change_pct"):
+        emit(name, max(figures[name]))
+
+
+POSTS = {"inl": post_inl, "trim": post_trim, "dacmain": post_dacmain, "settle": post_settle,
+         "pd": post_pd}
 
 
 def main(argv):

@@ -85,15 +85,16 @@ def mean_over(t, v, t0, t1):
     return float(np.sum((vals[1:] + vals[:-1]) * np.diff(grid)) / 2 / (t1 - t0))
 
 
-def settle_time(t, v, t_step, t_end, tol):
-    """Time from t_step until v last leaves the band final +/- tol, final = v(t_end).
-    A waveform still outside the band at t_end cannot happen by this definition; one that never
-    enters it before t_end settles at t_end - t_step."""
+def settle_time(t, v, t_step, t_end, tol, final=None):
+    """Time from t_step until v last leaves the band final +/- tol, final = v(t_end) unless given.
+    With final = v(t_end), a waveform still outside the band at t_end cannot happen; one that is
+    outside it at t_end, or never enters it, settles at t_end - t_step."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if not (t[0] <= t_step < t_end <= t[-1]):
         raise MeasureError("step window outside the waveform")
-    final = float(np.interp(t_end, t, v))
+    if final is None:
+        final = float(np.interp(t_end, t, v))
     sel = (t >= t_step) & (t <= t_end)
     ts, vs = t[sel], v[sel]
     outside = np.nonzero(np.abs(vs - final) > tol)[0]

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from euptrim_meas import waves                                              # noqa: E402
 from euptrim_meas.linearity import linearity                                # noqa: E402
 from euptrim_meas.noise import check_sweep, density_at, integrated          # noqa: E402
-from euptrim_meas.post import (SETTLE_DOWN, SETTLE_END, SETTLE_UP,          # noqa: E402
+from euptrim_meas.post import (PD_CYCLES, SETTLE_DOWN, SETTLE_END, SETTLE_UP,  # noqa: E402
                                read_staircase)
 from euptrim_meas.stats import spread                                       # noqa: E402
 from euptrim_meas.table import MeasureError, read_wrdata                    # noqa: E402
@@ -59,6 +59,7 @@ RUNS = {
     "curves": [CURVES, "loop_curve", "psrr_curve", "--corner", "tt"],
     "trimdc": [CONFIG, "trimdc", "--corner", "tt", "--samples", str(DRAWS)],
     "noise":  [CONFIG, "noise", "--corner", "tt"],
+    "pd":     [CONFIG, "pd", "--corner", "tt"],
 }
 
 
@@ -244,6 +245,38 @@ def plot_settle(out, doc):
     return save(fig, doc / "curve_settle.png", shown("typ"))
 
 
+#---- wake from power-down
+def plot_pd(out, doc):
+    d = run_dir(out, "pd", "pd", "tt")
+    t, w = read_wrdata(d / "pd.txt", ["out", "vlad", "vref", "dvdd", "pd", "idd", "ivref", "iibias"])
+    lsb = float(np.median(w["vref"])) / 256
+    keys = [f"{k}_{c['code']}_us" for c in PD_CYCLES for k in ("wake", "wake_offset")]
+    bench = printed(d, keys)
+    fig, axes = plt.subplots(2, 2, figsize=(6.4, 4.4), sharex="col")
+    for col, cycle in enumerate(PD_CYCLES):
+        fall = cycle["fall"]
+        before = (t > cycle["rise"] - 2.05e-6) & (t < cycle["rise"] - 0.05e-6)
+        offset = w["out"] - w["vlad"]
+        offset_before = float(np.mean(offset[before]))
+        sel = (t >= fall - 1e-6) & (t <= cycle["end"])
+        x = 1e6 * (t[sel] - fall)
+        code = cycle["code"]
+        axes[0, col].plot(x, w["out"][sel], lw=1.0)
+        axes[0, col].axvline(bench[f"wake_{code}_us"], color="tab:red", lw=0.8, ls="--")
+        axes[0, col].set_title(f"code {code}: OUT", fontsize=9)
+        axes[1, col].plot(x, 1e3 * (offset[sel] - offset_before), lw=1.0)
+        axes[1, col].axhspan(-0.1, 0.1, color="tab:green", alpha=0.15, lw=0)
+        axes[1, col].axvline(bench[f"wake_offset_{code}_us"], color="tab:red", lw=0.8, ls="--")
+        axes[1, col].set_ylim(-1, 1)
+        axes[1, col].set_xlabel("time after PD falls (us)")
+        for ax in axes[:, col]:
+            ax.grid(True, lw=0.3)
+    axes[0, 0].set_ylabel("OUT (V)")
+    axes[1, 0].set_ylabel("offset change (mV)")
+    note(axes[1, 1], "pd bench, tt, every block extracted")
+    return save(fig, doc / "curve_wake.png", shown("pd"))
+
+
 #---- loop gain
 def plot_loop(out, doc):
     d = run_dir(out, "curves", "loop_curve", "tt")
@@ -410,6 +443,13 @@ ROWS = {
                              "codes 0 to 3 and 252 to 255 after calibration"),
     "trim_monotonic":       ("trim steps the wrong way", "c = 0 to 63 at h = 0, and the half step"),
     "idd":                  ("VDD current after calibration", "code 128, load included"),
+    "ipd":                  ("VDD + VREF + IBIAS current in power-down", "10-15 us after PD rises, code 255"),
+    "ipd_dvdd":             ("DVDD current of the routed controller in power-down",
+                             "PD high, CLK stopped, the kit's standard-cell SPICE"),
+    "wake":                 ("PD falling to OUT within 0.5 LSB", "codes 255 and 4"),
+    "wake_offset":          ("PD falling to the offset within 0.1 mV of its value before PD",
+                             "codes 255 and 4"),
+    "wake_idd":             ("VDD current after the wake against before PD", "codes 255 and 4"),
     "done":                 ("CLK edges from the release of RST_N to DONE", "nominal devices"),
     "trim_frozen":          ("changes of the trim word after DONE", "nominal devices"),
     "lsup_vdd_high_dvdd_low": ("level-shifter delay", "into its heaviest load"),
@@ -427,6 +467,7 @@ GROUPS = (
     ("Dynamic performance", ("settle", "psrr", "pm", "ugf", "ring")),
     ("Noise, drift and the codes next to the rails", ("noise", "drift", "rails")),
     ("Supply current, calibration and logic", ("idd", "done", "trim_frozen", "lsup", "logic", "flow")),
+    ("Power-down", ("ipd", "wake")),
 )
 ON_GDS = "layout/rules.py on the GDS"
 RULES = {
@@ -715,9 +756,9 @@ def core_table(values):
 
 # each curve and the run that it plots
 CURVE_RUNS = {"inl": "typ", "offset": "trimdc", "settle": "typ", "loop": "curves", "psrr": "curves",
-              "trim": "typ", "noise": "noise"}
+              "trim": "typ", "noise": "noise", "wake": "pd"}
 PLOTS = {"inl": plot_inl, "offset": plot_offset, "settle": plot_settle, "loop": plot_loop,
-         "psrr": plot_psrr, "trim": plot_trim, "noise": plot_noise}
+         "psrr": plot_psrr, "trim": plot_trim, "noise": plot_noise, "wake": plot_pd}
 
 
 def main():
@@ -765,6 +806,7 @@ def main():
         psrr = plot_psrr(out, doc)
         plot_trim(out, doc)
         plot_noise(out, doc)
+        plot_pd(out, doc)
         more = extras(out, offset)
         characteristics(out, more)
         runs_table(out)

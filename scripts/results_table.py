@@ -16,7 +16,7 @@ COMMANDS = {"logic": "RTL (Icarus)", "reset": "RTL (Icarus)", "flow": "routed la
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 BLOCKS_BEGIN, BLOCKS_END = "<!-- blocks:begin -->", "<!-- blocks:end -->"
 # the drawn blocks' own configurations, in the order of the README's table
-BLOCKS = ["eu_core", "eu_ladder", "eu_middiv", "eu_comp", "eu_calsw", "eu_bias", "eu_lsup", "eu_lsdown"]
+BLOCKS = ["eu_core", "eu_ladder", "eu_middiv", "eu_comp", "eu_calsw", "eu_bias", "eu_lsup", "eu_lspd", "eu_lsdown"]
 
 
 def rows():

@@ -72,7 +72,7 @@ def test_trim_known_step(monkeypatch, tmp_path, capsys):
     assert f["monotonic"] == 0
 
 
-@pytest.mark.parametrize("which", ["inl", "trim", "dacmain", "settle"])
+@pytest.mark.parametrize("which", ["inl", "trim", "dacmain", "settle", "pd"])
 def test_missing_table_fails(monkeypatch, tmp_path, capsys, which):
     rc, f = run(monkeypatch, tmp_path, which, capsys)
     assert rc == 1 and f == {}
@@ -104,3 +104,49 @@ def test_trim_garbled_table_fails(monkeypatch, tmp_path, capsys):
 def test_no_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post", "inl"]) == 1
+
+
+def write_pd(path, wake_tau=1e-6, offset_tau=3e-6, ipd=0.2e-6, pd_fall=(26e-6, 77e-6)):
+    """pd.txt as the pd bench writes it: OUT and the offset recover exponentially after PD falls."""
+    lsb = 2.4 / 256
+    t = np.arange(0, 107e-6 + 1e-9, 10e-9)
+    code = np.where(t < 56e-6, 255, 4)
+    pd = np.zeros_like(t)
+    out = code * lsb + 0.1e-3
+    offset = np.full_like(t, 0.1e-3)
+    for cycle, fall in zip(post.PD_CYCLES, pd_fall):
+        on = (t > cycle["rise"]) & (t < fall)
+        pd[on] = 1.2
+        after = t >= fall
+        seg = t[after] - fall
+        target = cycle["code"] * lsb + 0.1e-3
+        sel = after & (t <= cycle["end"])
+        out[on] = 0.0
+        out[sel] = target * (1 - np.exp(-seg[: sel.sum()] / wake_tau))
+        offset[sel] = 0.1e-3 + 2e-3 * np.exp(-seg[: sel.sum()] / offset_tau)
+    vlad = out - offset
+    idd = np.where(pd > 0.6, 0.0, 380e-6)
+    iin = np.where(pd > 0.6, ipd, 10e-6)
+    cols = [out, vlad, np.full(t.size, 2.4), np.full(t.size, 1.2), pd, idd,
+            np.zeros(t.size), iin]
+    write_wrdata(path, t, *cols)
+
+
+def test_pd_known_recovery(monkeypatch, tmp_path, capsys):
+    write_pd(tmp_path / "pd.txt")
+    rc, f = run(monkeypatch, tmp_path, "pd", capsys)
+    assert rc == 0
+    assert f["ipd_ua"] == pytest.approx(0.2, abs=1e-6)
+    # OUT within 0.5 LSB: 255 LSB * exp(-t / tau) = 0.5 LSB at t = tau ln(510)
+    assert f["wake_255_us"] == pytest.approx(np.log(510), rel=2e-3)
+    assert f["wake_4_us"] == pytest.approx(np.log(8), rel=5e-3)
+    # the offset within 0.1 mV of its value before PD: 2 mV exp(-t / tau) = 0.1 mV
+    assert f["wake_offset_us"] == pytest.approx(3 * np.log(20), rel=2e-3)
+    assert f["overshoot_lsb"] == pytest.approx(0, abs=1e-9)
+    assert f["idd_change_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_pd_late_edge_fails(monkeypatch, tmp_path, capsys):
+    write_pd(tmp_path / "pd.txt", pd_fall=(27e-6, 77e-6))
+    rc, f = run(monkeypatch, tmp_path, "pd", capsys)
+    assert rc == 1 and f == {}

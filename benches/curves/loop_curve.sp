@@ -13,10 +13,12 @@ vcal cal_s 0 0
 rcal cal_s cal 200
 vcck cck_s 0 0
 rcck cck_s cmpclk 200
+vpd pd_s 0 0
+rpd pd_s pd 200
 
 *---- the macro, opened at INN
 xmac vdd 0 dvdd vref ibias d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 cal cmpclk cmp out
-+ inn_op inn_sw inp vlad vmid q qb euptrim_blocks
++ inn_op inn_sw inp vlad vmid q qb pd euptrim_blocks
 vinj inn_op inn_sw dc 0 ac 1
 cl   out 0 10p
 rl   out 0 10k

@@ -71,6 +71,7 @@ The pins of the macro with its controller are listed below.
 | D[7:0] | input | DVDD | code |
 | CLK | input | DVDD | calibration clock, 20 kHz |
 | RST_N | input | DVDD | active-low reset; its release starts the calibration |
+| PD | input | DVDD | power-down, active high; section 6.2 |
 | OUT | output | 0 to VREF | buffered output into 10 pF and 10 kOhm to VSS; not valid while DONE is low |
 | DONE | output | DVDD | high once the calibration has ended |
 | TRIM[6:0] | output | DVDD | trim word: TRIM[5:0] is the M-2M code c, TRIM[6] the half-step bit h |

@@ -343,6 +343,9 @@ are on the extracted core unless they say otherwise.
   loop then crosses at most A2/(1 + A2) = 0.55 of gm/Cc, so 3 MHz at code 2 needs gm/Cc above
   5.5 MHz at fast, 1.4 times the drawn design's; attempt 2 had 1.74 times and reached 2.07 MHz,
   with 17 degrees at 50 pF. Nothing that leaves pm and pm_50pf met moves the figure.
+- The bound is a weak-inversion one. At codes 2-4, xmno is in strong inversion and in triode
+  (Vgs 1.74-2.51 V, 39-41 uA at 19 mV), where its gm/gds is smaller still, so the weak-inversion
+  gain above is an upper bound there and not the stage's figure.
 - Status: out of reach with 10 kOhm to VSS. The row stays pending with its best figure on the drawn
   design (1.69 MHz at fast, code 2) and the three attempts as out_of_reach in
   signoff/euptrim.toml. What the rail codes need of the loop is met there: the phase margin, the
@@ -494,3 +497,59 @@ are on the extracted core unless they say otherwise.
 - Fix: idd_ua is the whole VDD current of eu_bias. `signoff run signoff/eu_bias.toml` after it
   (checkout, extracted): SIGNOFF PASS, 27.0 to 27.6 uA. The README's block rows are from the CI of
   d917912, after it.
+
+## 33. The trim network's gate lines emptied in power-down
+- Seen: a follower deck of eu_core with eu_bias and eu_middiv (schematic, outside CI), 30 us of
+  power-down and the trim word at 0, 31 with h = 1 and 63 with h = 1: the offset came back within
+  0.1 mV of its value before the power-down 9.4 to 26.5 us after pdh fell (26.5 us at fast, code
+  63), and after 1 ms of power-down at slow it was still 0.48 mV off at 8 us and 0.18 mV at 18 us.
+- Cause: with itref off, the difference mirror's gate line (d1) and the M-2M gate line (irm)
+  discharge through their diodes, and at the wake the line is recharged by the 0.5 uA difference
+  current alone.
+- Fix: two NMOS switches (1u/0.45u, gate pdbh) in eu_trimref put the difference mirror's gate
+  connection (d1 to d1g) and the gate-line diode's (ir to irm) through a switch, which opens in
+  power-down, so both lines keep their charge. They carry no current in RUN, so the operating point
+  is unchanged. The same deck: 1.0 to 6.6 us at every corner and code; the pd bench (balanced
+  word, every block extracted) 1.2 us at slow and 2.2 us at fast. A first cut held the diode's
+  drain alone, and the line still fell from 1.08 to 0.65 V in 30 us, since xn2 kept copying xn1's
+  decaying current out of it; a second put the switch in xn1's drain, where it carried 4.75 uA and
+  moved the offset at code 0 by 2.5 uV.
+- Limit: at fast a held line loses about 5 mV per ms. A power-down long enough to empty it wakes as
+  an unheld line does (26.5 us at fast and 21.9 us at slow in the deck above), which the pd bench,
+  16 us of power-down, does not show; signoff/pending holds it.
+
+## 34. The power-down shifter lost its default after a DVDD glitch
+- Seen: eu_lspd's first cut, eu_lsup with a weak pull-up on xh: after a 2 us glitch of DVDD with PD
+  low, xh rose and xmp1 turned off, but nothing pulled xl low, so pdh stayed low (the full VDD of
+  error at every corner), and after the VDD ramp with DVDD absent the error was 1.0 to 2.1 V.
+- Fix: a keeper (NMOS 0.6u/1.5u) from xl to VSS, gated by xh, which draws nothing in RUN. The pull
+  itself is a 0.3u/10u PMOS gated by DVDD in series with a 0.3u/10u PMOS diode: four series
+  devices drew 0.46 uA in RUN at slow, 3.6 V, DVDD 1.08 V, and the diode brought it to 0.055 uA.
+  `signoff run signoff/eu_lspd.toml` (checkout, extracted): SIGNOFF PASS, lspd_default at most
+  5.5e-8 of VDD, lspd_run_current at most 0.074 uA, lspd_delay 3.6 to 3.7 ns.
+
+## 35. The divider's centroid check stopped at the power-down switch
+- Seen: `signoff run signoff/eu_middiv.toml` after the switch was drawn: the rules bench gave no
+  figure, "eu_middiv: 0 units lead on from a node of the chain, not one", since the chain from VMID
+  now ends on the switch's drain and not on vss.
+- Fix: layout/rules.py ends the divider's chain on a node that a MOS touches, as the ladder's walk
+  does; tests/test_rules.py draws a divider that ends on a switch. SIGNOFF PASS after it, both
+  centroid figures 0 um.
+
+## 36. The untrimmed offset was read with the quarter step on
+- Seen: trimdc read offset_raw at the balanced word in RUN, where the quarter step lowers OUT by
+  s/4, so offset_raw_nominal read 0.1435 mV at tt against the op-amp's own 0.026 mV, and every
+  raw draw moved by about -0.117 mV.
+- Fix: the untrimmed offset is the mean of RUN at c = 31 with h = 1 and with h = 0, which cancels
+  the quarter step: 0.027 mV at tt (`signoff sim signoff/euptrim.toml trimdc --corner tt`, every
+  block extracted).
+
+## 37. An IBIAS source without compliance cannot open
+- Seen: with IBIAS's series switch open in power-down, the benches' ideal 10 uA source with 10 MOhm
+  across it would drive the open pin 100 V above VDD. A compliant source in
+  benches/common/supplies.inc for every bench, 10u * tanh(V / 0.2) across the source, made the loop
+  bench's operating points fail at slow (codes 210, 240 and 252, and its DC sweep at 224); with
+  the ideal source the same deck ran every code (`signoff sim signoff/euptrim.toml loop --corner
+  slow`, every block extracted, by hand on its run folder).
+- Fix: the pd bench alone, where the pin opens, has the compliant source (10 uA from 0.5 V below
+  VDD); every other bench keeps the ideal one.
