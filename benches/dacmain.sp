@@ -20,6 +20,10 @@ euptrim dacmain: the whole DAC with its controller, from power-up through calibr
 * Figures (post): done_cycles, trim_moves, offset_cal_mv, code_err_lsb, idd_ua, trim_word.
 .param ripple=0
 .param strobe=0.01u
+* 1 fF from every node to ground, less than any drawn node holds: during the VDD ramp at slow the
+* half-step stacks' inner nodes, which carry 0.1 fF in the extraction and no current until the
+* trim gate line is up, jumped by 1.1 V in one step and stopped ngspice at 17.8 us (design note 41)
+.option cshunt=1e-15
 .model euptrim_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/euptrim_ctrl_cosim.vvp"]
 .include $ROOT/ip/euptrim.sp
 .include $ROOT/ip/eu_core.sp

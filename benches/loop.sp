@@ -62,10 +62,11 @@ xmpt rpt  cvbp cvdd cvdd sg13_hv_pmos w=80u l=2u
 
 .control
 set numdgt=10
-* An operating point that gmin stepping misses falls back to a transient one. Its default
+* An operating point that gmin and source stepping miss falls back to a transient one. Its default
 * (100 ns steps for 10 us) failed at slow and codes 208-240; 10 ns steps for 100 us settle OUT to
-* within 0.03 mV of VLAD there. Source stepping is skipped, as for every bench of the macro.
-optran 0 1 0 10n 100u 0
+* within 0.03 mV of VLAD there. Source stepping stays on: it never converges at those codes, but
+* without it the transient fallback failed at slow at codes 210, 240 and 252 (design note 38).
+optran 1 1 1 10n 100u 0
 .include $ROOT/benches/common/balanced.ctl
 setplot const
 

@@ -5,9 +5,9 @@
 Design review cases
 ===================
 
-The plan's design review came in three rounds: R1-R5 before the first circuits, S1-S7 before the
-core was drawn, T1-T5 on the plan beyond the specification after the core was drawn, and the
-level-shifter case between the first two. The table below gives each
+The plan's design review came in four rounds: R1-R5 before the first circuits, S1-S7 before the
+core was drawn, T1-T5 on the plan beyond the specification after the core was drawn, U1-U5 on the
+power-down mode and the assembled macro, and the level-shifter case between the first two. The table below gives each
 failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 "Sign-off" is a whole ``signoff run`` in CI on a clean clone; "recorded" runs are make targets
 outside CI, whose records are in doc/. Figures come from the schematic unless the run says
@@ -176,3 +176,47 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
        beside offset_cal_mv.
      - Row offset_cal_centred (trimdc's 20 draws at tt, slow, fast, at most 0.20 mV), sign-off:
        0.164 mV worst of 60 draws (CI of 73f4313, extracted eu_core).
+   * - U1
+     - In power-down, with IBIAS's clamp turning xmsp off, vabp rests on its unbiased diode stack
+       and xmabp conducts from the gp clamp (VDD) to the gn clamp (VSS): 9.3 uA at slow.
+     - high
+     - vabp is clamped to VDD and vabn to VSS together with gp and gn (eu_opamp), and the circuit
+       fault became eu_middiv's series switch left out.
+     - Row ipd at every corner on the pd bench, sign-off (CI_IPD); eu_core's own row core_ipd,
+       0.006 to 0.018 uA (eu_core's sign-off in CI); fault middiv_switch_left_out fails ipd,
+       sign-off (CI_FAULT).
+   * - U2
+     - The routed controller leaks about 1 to 2 uA from DVDD at ff, 105 C, 1.32 V, which d_cosim
+       does not show (2.18 uA with 18 flip-flops and 15 delay gates that the flow added for hold).
+     - high
+     - ipd holds VDD, VREF and IBIAS; ipd_dvdd simulates the routed controller's CDL (OpenROAD's
+       write_cdl) with the kit's standard-cell SPICE at the corner. The controller has 13
+       flip-flops, CAL is ~DONE and the flow pads no path (hold uncertainty and margin 0.02 ns,
+       no input buffers): 96 cells in all and no delay gate.
+     - Row ipd_dvdd at every corner, sign-off (CI_DVDD); rows flow_setup and flow_hold, sign-off.
+   * - U3
+     - Benches cannot drive a macro that holds its controller: TRIM, CAL and CMPCLK stop being
+       inputs.
+     - high
+     - signoff/euptrim.toml stays on the extracted leaves with the controller in d_cosim; the
+       assembled macro gets its own configuration.
+     - Not built yet: the assembled macro is the next stage of the plan (section 5b).
+   * - U4
+     - The CI budget does not close with every block drawn and the power-down rows.
+     - medium
+     - Every configuration runs side by side with its time printed (scripts/signoff_all.sh); the
+       quarter step's fault runs the short quarter bench; the PD rows run on the short pd bench;
+       the controller's GDS and CDL are built once under a lock; operating points skip the first
+       plain iteration, which never converged here (design note 38).
+     - ``.ci/run`` on a clean clone, its printed times (CI_TIME).
+   * - U5
+     - An asynchronous PD gated by DONE races the 9th edge: a runt reset can leave DONE = 1 with
+       CAL = 1 and TRIM at its start until RST_N.
+     - high
+     - PD acts asynchronously only on DL, CMPCLK and PDO; it sets the two-flop release
+       synchroniser with RST_N, and the search restarts at a CLK edge with DONE = 0. The edge that
+       decides h takes its decision either way, so a PD inside its setup time leaves a whole trim
+       word whether DONE rises there or the search restarts next.
+     - Row logic_bench (cases PD in RUN, PD during the search, PD at and around the 9th edge,
+       PD with RST_N low, a PD pulse shorter than a clock), sign-off; fault
+       pd_ignored_while_searching fails logic_bench, sign-off.

@@ -494,7 +494,8 @@ RULES = {
 KIT = " (kit cells from the kit's SPICE)"
 SOURCES = {"every block extracted": "E", "every block extracted" + KIT: "E", "schematic": "S",
            "RTL (Icarus)": "R", "model against every block extracted": "M",
-           "model against every block extracted" + KIT: "M", "routed layout (OpenROAD)": "L"}
+           "model against every block extracted" + KIT: "M", "routed layout (OpenROAD)": "L",
+           "routed netlist (write_cdl) with the kit's cell SPICE": "L"}
 STATUS = re.compile(r"^(?P<state>\w+): (?:[a-z ]+ on the schematic: |[a-z ]+: )?"
                     r"(?P<value>[-+0-9.eE]+) (?P<unit>\S+) \([^)]*\) at (?P<where>[^;]+?)"
                     r"(?:; (?P<n>\d+) values from (?P<lo>[-+0-9.eE]+) to (?P<hi>[-+0-9.eE]+)"

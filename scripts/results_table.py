@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 # sources of the project's command benches that simulate no netlist
-COMMANDS = {"logic": "RTL (Icarus)", "reset": "RTL (Icarus)", "flow": "routed layout (OpenROAD)"}
+COMMANDS = {"logic": "RTL (Icarus)", "reset": "RTL (Icarus)", "flow": "routed layout (OpenROAD)",
+            "ipd_dvdd": "routed netlist (write_cdl) with the kit's cell SPICE"}
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 BLOCKS_BEGIN, BLOCKS_END = "<!-- blocks:begin -->", "<!-- blocks:end -->"
 # the drawn blocks' own configurations, in the order of the README's table

@@ -19,11 +19,10 @@ euptrim model: one draw's block figures and the whole DAC at 16 codes
 .control
 set numdgt = 12
 * Above the hand-over at slow the operating points fall back to a transient one (design note 22).
-* It ramps the supplies over 20 us in 20 ns steps and ends at 60 us, because runs without the ramp
-* failed at codes 238, 247 and 255, and 200 ns steps failed with fault ladder_leg_one_unit. Source
-* stepping, which never converged there, and the first plain iteration, which never converges with
-* the shifters' latches, are skipped.
-optran 0 1 0 20n 60u 20u
+* It ramps the supplies over 100 us in 20 ns steps, because runs without the ramp failed at
+* codes 238, 247 and 255, and 200 ns steps failed with fault ladder_leg_one_unit. 20 ns takes half
+* the time of 10 ns.
+optran 1 1 1 20n 300u 100u
 *---- calibration search, then RUN with the trim found
 .include $ROOT/benches/common/sar_search.ctl
 alter vcal dc = 0

@@ -8,13 +8,15 @@ same voltage, and a seven-step successive-approximation controller sets a 6-bit 
 and a half step into the op-amp's folding nodes. Once calibration ends, a quarter step moves the
 residual from [0, s/2) to [-s/4, s/4), so it is centred on zero. The trim step s follows the input
 pair's gm through a replica, so it holds over process and temperature. Output 0-2.4 V (VREF 2.4 V, 1 LSB 9.375 mV)
-into 10 pF and 10 kOhm; offset after calibration 1.5 mV or less.
+into 10 pF and 10 kOhm; offset after calibration 1.5 mV or less. A power-down pin (PD) parks the
+macro under 1 uA from VDD, VREF and IBIAS, keeps its trim word and wakes within 10 us, so the SoC can
+stop the DAC between uses without losing its calibration.
 
 Every analog block is a hand-written transistor schematic, and the controller is synthesisable
 SystemVerilog run inside ngspice through d_cosim. Every analog block is drawn by its own script in
 layout/ from the kit's PCells: the buffer core eu_core (the op-amp with both trim networks and the
-gm replica), the ladder, the divider, the comparator, the calibration switches, the bias and both
-level shifters. Each passes the kit's DRC, matches its schematic and is signed off on its own, and
+gm replica), the ladder, the divider, the comparator, the calibration switches, the bias and the
+three level shifters. Each passes the kit's DRC, matches its schematic and is signed off on its own, and
 every bench of the whole DAC simulates the extracted netlist of every block. A Verilog-A model (model/euptrim.va), fitted at each corner to the blocks'
 benches, carries the 256-code and 200-draw records that are too long for the transistors, and the
 controller is placed and routed by the kit's ORFS flow (flow/). The datasheet is
@@ -30,8 +32,8 @@ of the core alone.
 
 ```
   DVDD 1.2 V                                   VDD 3.0-3.6 V (sg13_hv)
-  D[7:0] ------> 8 x eu_lsup ------> eu_ladder (rppd R-2R) --VLAD--[S1]--+
-                                         ^ VREF                          |  INP
+  D[7:0] -----+-DL[7:0]----> 8 x eu_lsup --> eu_ladder (rppd R-2R) --VLAD--[S1]--+
+  PD ---------+-PDO--------> eu_lspd --> pdh, pdbh: switches and clamps          |  INP
   CLK, RST_N --> euptrim_ctrl -T[6:0]--> 7 x eu_lsup --> eu_m2m, eu_halfstep (trim currents)
                  (SAR, SV)    -CAL---->  eu_lsup -----> eu_calsw S1..S4 <--valid--+
                               -CMPCLK->  eu_lsup --+       |  VMID [S2] -> INP    |
@@ -226,7 +228,8 @@ Other targets are listed below.
 | `make model` | compiles model/euptrim.va with OpenVAF into build/model/euptrim.osdi |
 | `make model-linearity` | the model's 256-code INL and DNL at each corner, recorded in doc/model-linearity.md |
 | `make model-draws [CORNER=tt]` | 200 model draws with each source's sigma fitted to transistor draws, recorded in doc/model-draws.md |
-| `make flow` | the controller through the kit's ORFS flow; prints its slack and violations |
+| `make flow` | the controller through the kit's ORFS flow, once (`make routed`, under a lock); prints its slack and violations |
+| `make routed` | the routed controller alone, with its GDS and its CDL (OpenROAD's write_cdl) in build/flow |
 | `make curves [CURVES=noise,trim]` | the datasheet's curves (doc/curve_*.png) and its characteristics table; with CURVES, the curves named alone |
 | `make benches` | regenerates generated bench inputs |
 
@@ -238,14 +241,14 @@ While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENC
 
 | path | what |
 |---|---|
-| ip/ | one block a file: eu_opamp, eu_m2m, eu_halfstep, eu_trimref, eu_core, eu_bias, eu_ladder, eu_middiv, eu_calsw, eu_comp, eu_lsup, eu_lsdown, and the top euptrim (instances only, its blocks in euptrim_blocks, which the loop benches open at INN) |
-| layout/ | one script a drawn block (eu_core.py, eu_ladder.py, eu_middiv.py, eu_comp.py, eu_calsw.py, eu_bias.py, eu_lsup.py, eu_lsdown.py), the primitives that they share (primitives.py), rules.py (LU.b, the wide-line spacing rules and the matched groups' centroids and mirror symmetry, measured on the GDS) and picture.py (every block at one scale) |
+| ip/ | one block a file: eu_opamp, eu_m2m, eu_halfstep, eu_trimref, eu_core, eu_bias, eu_ladder, eu_middiv, eu_calsw, eu_comp, eu_lsup, eu_lspd (PD's shifter), eu_lsdown, and the top euptrim (instances only, its blocks in euptrim_blocks, which the loop benches open at INN) |
+| layout/ | one script a drawn block (eu_core.py, eu_ladder.py, eu_middiv.py, eu_comp.py, eu_calsw.py, eu_bias.py, eu_lsup.py, eu_lspd.py, eu_lsdown.py), the primitives that they share (primitives.py), rules.py (LU.b, the wide-line spacing rules and the matched groups' centroids and mirror symmetry, measured on the GDS) and picture.py (every block at one scale) |
 | rtl/ | euptrim_ctrl.sv (the controller), its d_cosim wrapper and its ngspice subcircuit |
 | model/ | euptrim.va, the Verilog-A model of the DAC, buffer and trim; benches/model/ holds its decks |
 | flow/ | the controller's ORFS configuration, constraints and run script |
-| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop), the datasheet figures' benches (noise, drift, rails), the quarter bench, the drawn blocks' own benches (ladder, middiv, comp, calsw, bias, lsdown, lsup) and their shared parts in benches/common/; benches/blocks/ holds the op-amp's and trim networks' block benches, benches/crossings/ the crossings' configuration (both outside CI) |
+| benches/ | the specification's benches (dacmain, trimdc, inl, trim, settle, psrr, loop, ring, lsup, coreloop), the datasheet figures' benches (noise, drift, rails), the quarter bench, the power-down bench (pd), the drawn blocks' own benches (ladder, middiv, comp, calsw, bias, lsdown, lsup, lspd) and their shared parts in benches/common/; benches/blocks/ holds the op-amp's and trim networks' block benches, benches/crossings/ the crossings' configuration (both outside CI) |
 | euptrim_meas/ | the project's measurement code (INL/DNL, trim figures, waveform reading), run by signoff after the benches |
 | tests/ | pytest tests of the measurement code, the logic bench and reset test (tests/logic/), planted faults (tests/faults/) |
 | signoff/ | euptrim.limits.toml, eu_core.limits.toml and eu_leaf.limits.toml (unchanged copies of the locked limits), euptrim.toml (the whole DAC), eu_CELL.toml (each drawn block on its own), layout_rules.toml (the layout rules' rows that every drawn block includes), pending (open items) |
-| scripts/ | the model bench, recorded runs outside CI, the datasheet's curves and the README's results table |
+| scripts/ | the model bench, the controller's leakage bench (ipd_dvdd.sh), recorded runs outside CI, the datasheet's curves and the README's results table |
 | doc/ | datasheet.md with its curves, design_review.rst (the review table), design-notes.md (design failures, cause and fix), recorded runs, the layout picture |

@@ -20,7 +20,9 @@ OUT by a quarter step once calibration ends and centres the residual on zero. Th
 the input pair's gm through a replica of that pair, so it holds over process and temperature.
 Calibration takes nine cycles of a 20 kHz clock, after which the trim word is frozen until the next
 reset. The offset after calibration is at most 0.123 mV over every corner and draw of the sign-off
-(CI of 0f44d7a, every block extracted), against the specification's 1.5 mV.
+(CI of 0f44d7a, every block extracted), against the specification's 1.5 mV. A power-down pin, PD,
+parks the macro with its trim word kept, and OUT and the offset are back within microseconds of its
+release (section 6.2).
 
 The analog blocks are transistor-level SPICE subcircuits of the kit's sg13_hv devices, rppd
 resistors and MIM capacitors. The controller is synthesisable SystemVerilog. Every analog block is
@@ -36,8 +38,8 @@ switches of eu_calsw.
 
 ```
   DVDD 1.2 V                                   VDD 3.0-3.6 V (sg13_hv)
-  D[7:0] ------> 8 x eu_lsup ------> eu_ladder (rppd R-2R) --VLAD--[S1]--+
-                                         ^ VREF                          |  INP
+  D[7:0] -----+-DL[7:0]----> 8 x eu_lsup --> eu_ladder (rppd R-2R) --VLAD--[S1]--+
+  PD ---------+-PDO--------> eu_lspd --> pdh, pdbh: switches and clamps          |  INP
   CLK, RST_N --> euptrim_ctrl -T[6:0]--> 7 x eu_lsup --> eu_m2m, eu_halfstep (trim currents)
                  (SAR, SV)    -CAL---->  eu_lsup -----> eu_calsw S1..S4 <--valid--+
                               -CMPCLK->  eu_lsup --+       |  VMID [S2] -> INP    |
@@ -309,7 +311,9 @@ op-amp's mirror and output stage changed, OUT kept a floor of 0.54 mV (tt), 0.32
 (0.021 to 0.027 LSB), which points to the N pair's own offset, left untrimmed by the calibration,
 rather than to a loss of headroom.
 
-## 6. Calibration timing
+## 6. Calibration timing and power-down
+
+### 6.1 Calibration
 
 The controller decides one trim bit at each rising CLK edge after a two-flop release of RST_N. The
 sequence is listed below, counted in rising CLK edges after RST_N rises.
@@ -343,6 +347,31 @@ DONE rises. In the dacmain bench (VDD ramp over 20 us, RST_N released at 30 us),
 slow and fast for each of five strobe phases against the ripple's edges (doc/ripple-phase.md,
 extracted core), and a strobe on the ripple's rising edge, the worst phase at fast, is the dacmain
 bench's default.
+
+### 6.2 Power-down
+
+PD (DVDD level, active high) parks the macro. It acts at once, and only on the controller's outputs
+that hold no state: DL = D & ~PD puts every ladder leg on VSS, CMPCLK is held low, and PDO drives
+eu_lspd, whose outputs pdh and pdbh open or clamp every block that draws current. The table below
+lists what each block does in power-down.
+
+| block | in power-down |
+|---|---|
+| eu_bias | a series switch opens IBIAS's path into its diode, which leaves the pin to the SoC's source; vbn and vbnc are clamped to VSS and vbp and vbpc to VDD, so every tail, source, cascode and the replica's itref is off |
+| eu_opamp | gp and vabp are clamped to VDD and gn and vabn to VSS, so both output devices and the class-AB pair are off; OUT is pulled to VSS through an NMOS |
+| eu_trimref | both gate lines of the trim network (the difference mirror's and the M-2M's) are cut from their diodes and keep their charge |
+| eu_middiv | an NMOS at its VSS end (200u/0.45u, 6 to 8 Ohm) opens, and VMID, VTRIM and VSW rise to VREF |
+| eu_ladder | every leg on VSS through DL, so VREF carries leakage alone |
+| eu_comp, eu_calsw, shifters | no static current in either mode |
+
+The controller catches PD in its two-flop release synchroniser, which RST_N low or PD high sets
+asynchronously. With DONE = 1, TRIM and DONE hold through power-down and no calibration follows the
+wake. With DONE = 0, the search restarts from its first trial at the next CLK edge, because a trial
+integrated with the op-amp off means nothing, and DONE rises at the 9th CLK edge after PD falls; a
+PD pulse shorter than a clock period restarts a running search as well. While DVDD is absent,
+eu_lspd's latch comes up in power-down (a weak pull-up and a keeper, 0.074 uA at most in RUN); the
+other shifters hold whatever state the VDD ramp left, so OUT and the trim word mean nothing until
+DVDD is up and RST_N has been released.
 
 ## 7. Typical curves
 
@@ -552,12 +581,13 @@ of the extracted core): at most 0.522 LSB of offset error before calibration and
 
 ## 9. Open items
 
-signoff/pending holds every row and part that is not met or not built yet. Its one item at the time
-of this edition is listed below, with its best figure.
+signoff/pending holds every row and part that is not met or not built yet. Its items at the time
+of this edition are listed below, with their best figures.
 
 | item | state |
 |---|---|
 | ugf_rail | the buffer's unity-gain frequency at codes 2, 4 and 8 (OUT 19 to 75 mV into 10 kOhm to VSS) is 1.68 MHz at fast, code 2, against the op-amp's 3 MHz budget (loop bench, every block extracted, CI of d7793e7; 1.97 MHz at tt, 2.37 MHz at slow). There xmno carries its rest current below its saturation voltage, so the loop gain near the lower rail is the output stage's and not the op-amp's gm over Cc (doc/design-notes.md, note 21). Out of reach after three recorded attempts: the doubled rest current gave 1.69 MHz, Miller capacitors 0.57 times as large 2.07 MHz with the phase margin at 45.5 degrees (17.3 at 50 pF), and the output devices twice as wide besides 1.73 MHz (loop bench at fast with eu_core extracted and the other blocks from their schematics; the last two on the schematic). The phase margin is met at these codes, at 10 pF and at 50 pF, and so are the settling from code 4 and the error at the rail codes. |
+| wake_offset_emptied_line | the trim network's gate lines are held in power-down and lose about 5 mV a millisecond at fast. After a power-down long enough to empty them, the offset recovers as an unheld line does: 26.5 us at fast (code 63) and 21.9 us at slow (code 0 after 1 ms of power-down) in a follower deck of the schematic outside CI, against the 20 us of wake_offset (doc/design-notes.md, note 33). The pd bench holds 16 us of power-down, which the held lines ride out, and has no case of the emptied line yet. |
 
 The buffer's unity-gain frequency from code 16 up, which sets the calibration's integration gain,
 the settling and the supply rejection, is at least 3.94 MHz at every corner and 3.12 MHz at slow

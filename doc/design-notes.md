@@ -553,3 +553,62 @@ are on the extracted core unless they say otherwise.
   slow`, every block extracted, by hand on its run folder).
 - Fix: the pd bench alone, where the pin opens, has the compliant source (10 uA from 0.5 V below
   VDD); every other bench keeps the ideal one.
+
+## 38. Operating points began with a plain iteration that never converged
+- Seen: every operating point of trimdc spent Newton's plain iterations before gmin stepping found
+  it, and in the CI of d917912 the model bench at slow took 373 s and the loop bench at slow 303 s,
+  their failed points going through gmin stepping, source stepping and the transient fallback.
+- Cause: with the shifters' latches the plain iteration never converged.
+- Fix: every bench of euptrim.toml sets `optran 0 1 1 100n 10u 0` (.spiceinit through [spice]
+  init), so operating points start with gmin stepping: trimdc at slow 18.3 to 15.4 s by hand on a
+  run folder, with the same figures.
+- Tried and left: skipping source stepping as well, since it never converged where gmin stepping had
+  failed. By hand, the loop deck at slow of d917912 ran in 137 s in place of 303 s with the same
+  figures, and the model deck at slow in 152 s in place of 373 s with a fallback of 60 us. On this
+  design the same loop deck then failed its transient fallback at codes 210, 240 and 252 at slow
+  (the CI of 3d5e844), which with source stepping on it passes: the state that source stepping
+  leaves is a better start for the fallback. Both decks keep their own settings with source
+  stepping on. A model fallback of 100 us with a 30 us ramp and source stepping on put codes 136
+  to 170 at 0.36 V from their values, so the model's 300 us with its 100 us ramp stays too.
+
+## 39. The routed controller leaked 2.18 uA at fast
+- Seen: the routed netlist of the controller before power-down (18 flip-flops, 30 delay gates that
+  the flow added for hold, 24 buffers, 51 gates) leaked 2.18 uA from DVDD at ff, 105 C, 1.32 V in
+  ngspice with the kit's standard-cell SPICE; the first cut with PD leaked 1.79 uA.
+- Cause: DONE was an enable on every register, a hold multiplexer at each D input; 12 input buffers
+  leak about 11 nA each; and hold was repaired on every register path to 0.3 ns (0.1 ns of hold
+  uncertainty and a 0.2 ns margin), although the built tree's skew is timed and the 5% derate
+  covers the spread.
+- Fix: 13 flip-flops (TRIM, a 3-bit step count, DONE and the release synchroniser), CAL = ~DONE,
+  DONE gating the trial decode in place of an enable, outputs buffered and inputs not, hold
+  uncertainty and margin 0.02 ns: 96 cells and no delay gate, 1.43 uA at fast (row ipd_dvdd). The
+  flow's hold slack is 0.11 ns at the fast logic corner, and its setup slack 48.9 ns, on the 50 ns
+  bound of D and PD into DL and PDO. The leakage bench's transient stopped on "timestep too small"
+  at CLK edges at fast, since many cell nodes carry device capacitance alone; 1 fF on every node
+  (cshunt), less than its routed wire holds, let it finish, and a run by the trapezoidal method
+  without it agreed within 0.1%.
+
+## 40. A draw on the M-2M's major carry left 0.214 mV after calibration
+- Seen: the CI of 3d5e844, row offset_cal_centred: 0.214 mV at fast, draw 5, against 0.20 mV; the
+  other 59 draws at most 0.124 mV. The draws are new to this design, because the extracted
+  netlists of the changed blocks order their devices anew, and draw N of the mismatch seed now
+  falls on other values (draw 5 at fast: untrimmed 0.33 mV, 1.35 mV before).
+- Cause: by hand on that run folder, RUN at the words next to the search's result: c = 31 gives
+  +0.449 mV (h = 0) and +0.214 mV (h = 1), c = 32 gives -0.144 and -0.379 mV. The M-2M's step from
+  c = 31 to 32 is 0.593 mV on this draw against 0.47 mV nominal, so (31, 1) and (32, 0) lie
+  0.358 mV apart where the half step expects 0.235 mV. The search keeps the residual between 0
+  and that gap, and the quarter step centres it for a gap of one half step only.
+- Fix: none yet; signoff/pending holds the row with its figure. The closest word, (32, 0), would
+  give -0.144 mV, so a search that also tried the neighbouring word at the end, or an M-2M whose
+  major carry matches better, would meet the row.
+
+## 41. dacmain stopped during the VDD ramp at slow
+- Seen: the CI of 3d5e844, dacmain at slow (with and without the ripple): "Timestep too small" at
+  17.8 us, VDD at 2.67 V on its ramp. The nodes that moved at the last step were the inner nodes of
+  eu_halfstep's series stacks (k3, q3), 1.1 V in one step.
+- Cause: those nodes carry 0.1 fF in the extraction and no current until the trim gate line is up,
+  and the line now reaches the stacks through the power-down hold switches, which close only once
+  eu_lspd has resolved on the ramp. A node of 0.1 fF and no conductance is a stiff point for the
+  integrator, not a circuit fault.
+- Fix: dacmain sets cshunt = 1 fF, less than any drawn node holds. By hand on that run folder:
+  dacmain at slow ran through, done_cycles 9, offset_cal 0.0588 mV, code_err 0.030 LSB.
