@@ -182,9 +182,9 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
      - high
      - vabp is clamped to VDD and vabn to VSS together with gp and gn (eu_opamp), and the circuit
        fault became eu_middiv's series switch left out.
-     - Row ipd at every corner on the pd bench, sign-off (CI_IPD); eu_core's own row core_ipd,
-       0.006 to 0.018 uA (eu_core's sign-off in CI); fault middiv_switch_left_out fails ipd,
-       sign-off (CI_FAULT).
+     - Row ipd at every corner on the pd bench, sign-off: 0.012 to 0.053 uA (CI of 7e95d35, every
+       block extracted); eu_core's own row core_ipd, 0.006 to 0.018 uA (eu_core's sign-off in the
+       same CI); fault middiv_switch_left_out fails ipd, sign-off: 9.97 to 11.9 uA.
    * - U2
      - The routed controller leaks about 1 to 2 uA from DVDD at ff, 105 C, 1.32 V, which d_cosim
        does not show (2.18 uA with 18 flip-flops and 15 delay gates that the flow added for hold).
@@ -193,7 +193,8 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
        write_cdl) with the kit's standard-cell SPICE at the corner. The controller has 13
        flip-flops, CAL is ~DONE and the flow pads no path (hold uncertainty and margin 0.02 ns,
        no input buffers): 96 cells in all and no delay gate.
-     - Row ipd_dvdd at every corner, sign-off (CI_DVDD); rows flow_setup and flow_hold, sign-off.
+     - Row ipd_dvdd at every corner, sign-off: 0.0015 uA at slow, 0.014 uA at tt, 1.43 uA at fast
+       (CI of 7e95d35); rows flow_setup (48.9 ns) and flow_hold (0.11 ns), sign-off.
    * - U3
      - Benches cannot drive a macro that holds its controller: TRIM, CAL and CMPCLK stop being
        inputs.
@@ -208,7 +209,9 @@ outside CI, whose records are in doc/. Figures come from the schematic unless th
        quarter step's fault runs the short quarter bench; the PD rows run on the short pd bench;
        the controller's GDS and CDL are built once under a lock; operating points skip the first
        plain iteration, which never converged here (design note 38).
-     - ``.ci/run`` on a clean clone, its printed times (CI_TIME).
+     - ``.ci/run`` on a clean clone, its printed times: 2644 s on 8 cores for 7e95d35 (spec check
+       1729 s, faults 900 s, the drawn blocks 366 s beside them), over the 30 minutes, so the case
+       stays open in signoff/pending (ci_time).
    * - U5
      - An asynchronous PD gated by DONE races the 9th edge: a runt reset can leave DONE = 1 with
        CAL = 1 and TRIM at its start until RST_N.

@@ -258,7 +258,7 @@ def plot_pd(out, doc):
         before = (t > cycle["rise"] - 2.05e-6) & (t < cycle["rise"] - 0.05e-6)
         offset = w["out"] - w["vlad"]
         offset_before = float(np.mean(offset[before]))
-        sel = (t >= fall - 1e-6) & (t <= cycle["end"])
+        sel = (t >= fall - 1e-6) & (t <= fall + 10e-6)
         x = 1e6 * (t[sel] - fall)
         code = cycle["code"]
         axes[0, col].plot(x, w["out"][sel], lw=1.0)
