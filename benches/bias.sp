@@ -15,8 +15,10 @@ rib ibs ibias 10meg
 cib ibs ibias 1p
 
 *---- power-down: pdh high from 20 us to 30 us, 2 ns edges, as eu_lspd drives it
-vpdh  pdh  0 pwl(0 0 20u 0 20.002u {vdd} 30u {vdd} 30.002u 0)
-vpdbh pdbh 0 pwl(0 0 2u {vdd} 20u {vdd} 20.002u 0 30u 0 30.002u {vdd})
+vpdh  pdh_s  0 pwl(0 0 20u 0 20.002u {vdd} 30u {vdd} 30.002u 0)
+vpdbh pdbh_s 0 pwl(0 0 2u {vdd} 20u {vdd} 20.002u 0 30u 0 30.002u {vdd})
+rpdh  pdh_s  pdh  200
+rpdbh pdbh_s pdbh 200
 
 *---- block
 xdut ibias vbn vbp vbpc vbnc itref pdh pdbh vdd 0 eu_bias

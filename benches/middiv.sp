@@ -5,7 +5,9 @@ middiv: eu_middiv taps and VREF current, VREF 2.4 V through 10 Ohm, in run and i
 vvdd vdd 0 {vdd}
 vref vrefs 0 2.4
 rref vrefs vref 10
-vpd pdbh 0 {vdd}
+* pdbh from eu_lspd, through 200 Ohm
+vpd pdbh_s 0 {vdd}
+rpd pdbh_s pdbh 200
 xdiv vref vmid vtrim vsw pdbh 0 eu_middiv
 
 *---- next stages: gates only (replica pair on vmid and vtrim, current switch on vsw)

@@ -525,7 +525,8 @@ are on the extracted core unless they say otherwise.
 - Fix: a keeper (NMOS 0.6u/1.5u) from xl to VSS, gated by xh, which draws nothing in RUN. The pull
   itself is a 0.3u/10u PMOS gated by DVDD in series with a 0.3u/10u PMOS diode: four series
   devices drew 0.46 uA in RUN at slow, 3.6 V, DVDD 1.08 V, and the diode brought it to 0.055 uA.
-  `signoff run signoff/eu_lspd.toml` (checkout, extracted): SIGNOFF PASS, lspd_default at most
+  A Metal1 landing under xmw1's drain via was below the minimum area (M1.d) in the first draw and
+  was widened. `signoff run signoff/eu_lspd.toml` (checkout, extracted): SIGNOFF PASS, lspd_default at most
   5.5e-8 of VDD, lspd_run_current at most 0.074 uA, lspd_delay 3.6 to 3.7 ns.
 
 ## 35. The divider's centroid check stopped at the power-down switch
@@ -586,7 +587,9 @@ are on the extracted core unless they say otherwise.
   bound of D and PD into DL and PDO. The leakage bench's transient stopped on "timestep too small"
   at CLK edges at fast, since many cell nodes carry device capacitance alone; 1 fF on every node
   (cshunt), less than its routed wire holds, let it finish, and a run by the trapezoidal method
-  without it agreed within 0.1%.
+  without it agreed within 0.1%. At slow the bench's check that the two halves of its window agree
+  failed on 1.60 against 1.46 nA, since a few cold nodes that CLK leaves floating settle over
+  milliseconds; the halves must agree within 5% or 10 nA.
 
 ## 40. A draw on the M-2M's major carry left 0.214 mV after calibration
 - Seen: the CI of 3d5e844, row offset_cal_centred: 0.214 mV at fast, draw 5, against 0.20 mV; the
