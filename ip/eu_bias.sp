@@ -7,6 +7,7 @@
 * The switch sits ahead of the diode, so its drop (9-10 mV at 10 uA) lifts only the pin and
 * moves no mirror. Opened, it leaves the pin to the SoC's source, which rises to its compliance.
 xms  ibias pdbh vbn  vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clamps: minimum size, off in RUN, each a few fF on its line
 xmcn vbn   pdh  vss  vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcp vbp   pdbh vdd  vdd sg13_hv_pmos w=1u l=0.4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcc vbpc  pdbh vdd  vdd sg13_hv_pmos w=1u l=0.4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
