@@ -97,6 +97,13 @@ curves: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/curves.py --jobs $(CORES) $(if $(CURVES),--only $(CURVES))
 
+# the characteristics table alone, from the README's results table, with no run; the tt runs'
+# figures that it holds are kept, except the typ of the rows on draws
+.PHONY: characteristics
+characteristics:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/curves.py --table
+
 # the Verilog-A model (OpenVAF), loaded by the model bench; the model's 256-code INL and DNL at
 # each corner and its 200 draws, recorded in doc/model-linearity.md and doc/model-draws.md
 .PHONY: model model-linearity model-draws

@@ -36,6 +36,7 @@ README      = ROOT / "README.md"
 BEGIN, END  = "<!-- characteristics:begin -->", "<!-- characteristics:end -->"
 RESULTS     = ("<!-- results:begin -->", "<!-- results:end -->")
 RUNS_BEGIN, RUNS_END = "<!-- runs:begin -->", "<!-- runs:end -->"
+MORE_HEAD   = "Figures that no row holds, from the tt runs of section 7 (source E), are listed below."
 SOURCES_OF_RUNS = ("ip", "benches", "layout", "euptrim_meas", "signoff", "rtl")
 
 DRAWS           = 200        # trimdc's recorded draws at tt
@@ -407,9 +408,10 @@ ROWS = {
                              "transient from power-up, nominal devices"),
     "offset_ripple":        ("offset after calibration with supply ripple",
                              "50 mV p-p, 1 MHz square on VDD from reset to DONE"),
-    "offset_raw_nominal":   ("untrimmed offset", "balanced trim (c = 31, h = 1), nominal devices"),
-    "offset_raw_mismatch":  ("untrimmed offset", "balanced trim, 20 draws a corner"),
-    "offset_raw_sigma":     ("sigma of the signed untrimmed offset", "20 draws a corner"),
+    "offset_raw_nominal":   ("untrimmed offset", "mean of c = 31 with h = 1 and h = 0 in RUN, "
+                             "which cancels the quarter step, nominal devices"),
+    "offset_raw_mismatch":  ("untrimmed offset", "the same, 20 draws a corner"),
+    "offset_raw_sigma":     ("sigma of the signed untrimmed offset", "the same, 20 draws a corner"),
     "inl":                  ("INL, endpoint, codes 4 to 255", "after calibration, 5 draws a corner"),
     "inl_stretch":          ("INL, stretch limit", "the same draws"),
     "dnl_stretch":          ("DNL, codes 4 to 255, stretch limit", "the same draws"),
@@ -439,7 +441,7 @@ ROWS = {
                              "nominal devices"),
     "drift_mismatch":       ("offset drift after calibration", "trim word of 27 C, -40 and 105 C, "
                              "20 draws"),
-    "rails":                ("buffer error next to the rails, |V(OUT) - V(VLAD)|",
+    "rails":                ("buffer error next to the rails, \\|V(OUT) - V(VLAD)\\|",
                              "codes 0 to 3 and 252 to 255 after calibration"),
     "trim_monotonic":       ("trim steps the wrong way", "c = 0 to 63 at h = 0, and the half step"),
     "idd":                  ("VDD current after calibration", "code 128, load included"),
@@ -448,7 +450,7 @@ ROWS = {
                              "PD high, CLK stopped, the kit's standard-cell SPICE"),
     "wake":                 ("PD falling to OUT within 0.5 LSB", "codes 255 and 4"),
     "wake_offset":          ("PD falling to the offset within 0.1 mV of its value before PD",
-                             "codes 255 and 4"),
+                             "balanced trim (c = 31, h = 1), codes 255 and 4"),
     "wake_idd":             ("VDD current after the wake against before PD", "codes 255 and 4"),
     "done":                 ("CLK edges from the release of RST_N to DONE", "nominal devices"),
     "trim_frozen":          ("changes of the trim word after DONE", "nominal devices"),
@@ -542,6 +544,32 @@ def tt_values(out):
     return values
 
 
+def kept_figures():
+    """The tt runs' figures of the table as it stands, for a table written without its runs: the
+    typ of each row marked as a run's, the drawn core's typ by row, and the lines of the figures
+    that no row holds."""
+    text = DATASHEET.read_text()
+    if BEGIN not in text or END not in text:
+        raise MeasureError(f"{DATASHEET} lacks {BEGIN} or {END}")
+    block = text.split(BEGIN, 1)[1].split(END, 1)[0]
+    if MORE_HEAD not in block:
+        raise MeasureError(f"{DATASHEET}: its table has no figures that no row holds")
+    rows_part, more_part = block.split(MORE_HEAD, 1)
+    typ, core = {}, {}
+    for line in rows_part.splitlines():
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line)[1:-1]]
+        name = cells[-2].split(" (")[0] if len(cells) >= 7 else ""
+        if len(cells) == 10 and cells[4].endswith("*"):
+            typ[name] = cells[4]
+        elif len(cells) == 7 and cells[0] != "parameter" and not cells[0].startswith("---"):
+            core[name] = cells[2]
+    more = [line for line in more_part.splitlines()
+            if line.startswith("| ") and not line.startswith("| parameter |")]
+    if not more:
+        raise MeasureError(f"{DATASHEET}: its table of figures that no row holds is empty")
+    return typ, core, more
+
+
 def typical(row, spec, m, values):
     """The tt figure on nominal devices (the median of the tt draws for a row on draws), and
     whether it is the sign-off run's own (True) or from this script's tt runs (False)."""
@@ -582,10 +610,12 @@ def corners_text(spec):
     return text
 
 
-def characteristics(out, more):
+def characteristics(out, more, kept=None):
+    """Writes section 5's table; with kept (from kept_figures), the tt runs are not read and their
+    figures are those of the table as it stands."""
     commit, verdict, rows = readme_rows()
     specs = abouts()
-    values = tt_values(out)
+    values = {} if kept else tt_values(out)
     listed = {r["row"] for r in rows}
     # a row held at tt alone gives its figure's tt value to the rows of the same figure
     alone = {}
@@ -610,6 +640,10 @@ def characteristics(out, more):
         "controller's routed layout (OpenROAD), M the Verilog-A model against E. A row that the",
         "sign-off run left open or did not hold yet is marked pending, with the bench that makes it.",
     ]
+    if kept:
+        lines += ["This edition was written from the README alone (`make characteristics`), so a typ",
+                  "marked with an asterisk is that of the runs named in section 7, and a row on draws",
+                  "shows none, since a draw of one commit need not be the same devices in another."]
     grouped = {title: [r for r in rows if r["row"].startswith(prefixes)] for title, prefixes in GROUPS}
     placed = {r["row"] for chosen in grouped.values() for r in chosen}
     grouped["Other rows"] = [r for r in rows if r["row"] not in placed]
@@ -636,6 +670,8 @@ def characteristics(out, more):
                     value, same_run = alone[r["figure"]], True
                 typ = number(None if value is None else scale * value)
                 typ += "" if same_run or value is None else "*"
+                if kept and value is None and "samples" not in spec:
+                    typ = kept[0].get(r["row"], "")
                 if m.group("n"):
                     low, high = (number(scale * float(m.group(k))) for k in ("lo", "hi"))
                 elif m.group("where").startswith("tt"):
@@ -649,10 +685,11 @@ def characteristics(out, more):
             limit = limit_text(spec, scale) + (" (project)" if spec.get("project") else "") + state
             lines.append(f"| {parameter} | {conditions} | {corners_text(spec)} | {low} | {typ} | "
                          f"{high} | {limit} | {unit} | {r['row']} ({bench}) | {source} |")
-    lines += core_table(values)
-    lines += ["", "Figures that no row holds, from the tt runs of section 7 (source E), are listed below.",
-              "",
+    lines += core_table(values, kept[1] if kept else None)
+    lines += ["", MORE_HEAD, "",
               "| parameter | conditions | min | typ | max | unit | run |", "|---|---|---|---|---|---|---|"]
+    if kept:
+        lines += kept[2]
     for parameter, conditions, value, unit, run in more:
         cells = [number(v) for v in value] if isinstance(value, tuple) else ["", number(value), ""]
         lines.append(f"| {parameter} | {conditions} | " + " | ".join(cells) + f" | {unit} | {run} |")
@@ -732,25 +769,33 @@ def extras(out, offset):
     return more
 
 
-def core_table(values):
+def core_table(values, kept=None):
     specs = {}
     for f in ("signoff/eu_core.limits.toml", "signoff/eu_core.toml"):
         for r in tomllib.loads((ROOT / f).read_text()).get("spec", []):
             specs[r["name"]] = {**r, "project": f == "signoff/eu_core.toml"}
-    verdict = re.search(r"eu_core: (SIGNOFF \w+)", README.read_text())
+    verdict = re.search(r"^\| eu_core \| (\w+) \|", README.read_text(), re.M)
     lines = ["", "The drawn core's own rows (signoff/eu_core.toml) are listed below, at tt from run core",
              "of section 7. In the CI run named above, eu_core's whole sign-off (DRC, LVS and these",
-             f"rows at every corner) ended {verdict.group(1) if verdict else 'with no verdict in the README'}.",
-             "", "| parameter | conditions | typ | limit | unit | row (bench) | source |",
-             "|---|---|---|---|---|---|---|"]
+             "rows at every corner) ended " + (f"SIGNOFF {verdict.group(1)}" if verdict else
+                                             "with no verdict in the README") + "."]
+    if kept is not None and any(not kept.get(name) for name in specs):
+        lines += ["A row that run core did not hold has no typ here, and the blocks' table below gives",
+                  "its figures from that CI run."]
+    lines += ["", "| parameter | conditions | typ | limit | unit | row (bench) | source |",
+              "|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         bench, key = spec["figure"].split(".")
-        if (name, "tt") not in values:
+        if kept is not None:
+            typ = kept.get(name, "")
+        elif (name, "tt") in values:
+            typ = number(values[(name, "tt")])
+        else:
             raise MeasureError(f"run core printed no figure of the row {name}")
         parameter, conditions = RULES.get(key, (spec.get("about", name), ""))
         limit = limit_text(spec) + (" (project)" if spec.get("project") else "")
         source = "E" if bench == "coreloop" else "GDS"
-        lines.append(f"| {parameter} | {conditions} | {number(values[(name, 'tt')])} | {limit} | "
+        lines.append(f"| {parameter} | {conditions} | {typ} | {limit} | "
                      f"{spec.get('unit', '')} | {name} ({bench}) | {source} |")
     return lines
 
@@ -771,7 +816,15 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="cores that each run may use")
     parser.add_argument("--only", help="the curves to draw, with commas (" + ",".join(CURVE_RUNS) +
                         "); the characteristics table is then left as it is")
+    parser.add_argument("--table", action="store_true", help="writes the characteristics table "
+                        "alone from the README, with no run, keeping the tt runs' figures it holds")
     args = parser.parse_args()
+    if args.table:
+        try:
+            characteristics(None, [], kept_figures())
+        except MeasureError as exc:
+            sys.exit(f"curves: {exc}")
+        return 0
     global JOBS
     JOBS = args.jobs
     out, doc = args.out.resolve(), args.doc.resolve()

@@ -249,6 +249,7 @@ Other targets are listed below.
 | `make flow` | the controller through the kit's ORFS flow, once (`make routed`, under a lock); prints its slack and violations |
 | `make routed` | the routed controller alone, with its GDS and its CDL (OpenROAD's write_cdl) in build/flow |
 | `make curves [CURVES=noise,trim]` | the datasheet's curves (doc/curve_*.png) and its characteristics table; with CURVES, the curves named alone |
+| `make characteristics` | the datasheet's characteristics table alone, from the results table above, with no simulation |
 | `make benches` | regenerates generated bench inputs |
 
 While designing, one bench at one corner: `signoff sim signoff/euptrim.toml BENCH --corner tt`
