@@ -615,3 +615,15 @@ are on the extracted core unless they say otherwise.
   integrator, not a circuit fault.
 - Fix: dacmain sets cshunt = 1 fF, less than any drawn node holds. By hand on that run folder:
   dacmain at slow ran through, done_cycles 9, offset_cal 0.0588 mV, code_err 0.030 LSB.
+
+## 42. The model bench at slow ran past its 20 minutes
+- Seen: `bash .ci/run` on a clean clone of 5526133 (documents and scripts/curves.py alone changed
+  since 40d7a39), on a machine where every drawn block's own sign-off took 1.8 to 2.7 times as long
+  as in the CI of 40d7a39 (eu_core 145 s against 50, eu_ladder 373 s against 173): the model
+  bench's transistor deck at slow had not finished after the bench's 20 minutes, so model_agree,
+  model_inl and model_dnl gave no value, fault ladder_leg_one_unit could catch nothing, and the run
+  ended SIGNOFF FAIL in 5345 s.
+- Cause: at slow the deck's operating points above the hand-over go through the 300 us transient
+  fallback of note 38. The same deck with the fault's patch, in the faults' check with fewer runs
+  beside it, finished in 18.2 minutes on that machine.
+- Fix: the bench's time-out is 40 minutes, as dacmain's. No deck changed.
