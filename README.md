@@ -217,14 +217,18 @@ OPEN on two rows of signoff/pending: ugf_rail, the buffer's UGF at codes 2 to 8,
 printed as "unmet and recorded as out of reach" (three attempts, doc/attempts/), and
 offset_cal_centred, 0.214 mV on one of 60 draws against 0.20 mV (design note 40). Beside it, on two
 cores, each drawn block's own configuration ended SIGNOFF PASS, in the times (s) that .ci/run
-prints, listed below.
+prints, listed below with those of the CI of d8e7ada.
 
-| eu_core | eu_ladder | eu_middiv | eu_comp | eu_calsw | eu_bias | eu_lsup | eu_lspd | eu_lsdown |
-|---|---|---|---|---|---|---|---|---|
-| 50 | 173 | 19 | 37 | 14 | 15 | 17 | 17 | 15 |
+| CI of | eu_core | eu_ladder | eu_middiv | eu_comp | eu_calsw | eu_bias | eu_lsup | eu_lspd | eu_lsdown |
+|---|---|---|---|---|---|---|---|---|---|
+| 40d7a39 | 50 | 173 | 19 | 37 | 14 | 15 | 17 | 17 | 15 |
+| d8e7ada | 126 | 307 | 32 | 70 | 24 | 21 | 21 | 25 | 22 |
 
-The spec check is bound by the cores, and the faults' check waits on fault ladder_leg_one_unit's
-model run at slow. The CI of 7e95d35, the same design with the bias and divider benches driving
+`bash .ci/run` on a clean clone of d8e7ada (the same circuits and benches, the model bench's
+time-out raised to 40 minutes, design note 42) passed in 6110 s on a machine that ran the same
+decks 1.2 to 2.5 times as slowly: spec check 3967 s, faults 2113 s, and every row's status word for
+word as in the table above. The spec check is bound by the cores and ends on the model bench at
+slow, and the faults' check waits on fault ladder_leg_one_unit's model run at slow. The CI of 7e95d35, the same design with the bias and divider benches driving
 pdh and pdbh without 200 Ohm, took 2644 s; the CI of d917912, before the power-down, took
 1662 s (spec check 1268 s, faults 378 s).
 

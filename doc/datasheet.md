@@ -660,7 +660,7 @@ of this edition are listed below, with their best figures.
 | ugf_rail | the buffer's unity-gain frequency at codes 2, 4 and 8 (OUT 19 to 75 mV into 10 kOhm to VSS) is 1.68 MHz at fast, code 2, against the op-amp's 3 MHz budget (loop bench, every block extracted, CI of d7793e7; 1.97 MHz at tt, 2.37 MHz at slow), and 1.66 MHz at fast in the CI of 40d7a39. There xmno carries its rest current below its saturation voltage, so the loop gain near the lower rail is the output stage's and not the op-amp's gm over Cc (doc/design-notes.md, note 21). Out of reach after three recorded attempts: the doubled rest current gave 1.69 MHz, Miller capacitors 0.57 times as large 2.07 MHz with the phase margin at 45.5 degrees (17.3 at 50 pF), and the output devices twice as wide besides 1.73 MHz (loop bench at fast with eu_core extracted and the other blocks from their schematics; the last two on the schematic). The phase margin is met at these codes, at 10 pF and at 50 pF, and so are the settling from code 4 and the error at the rail codes. |
 | wake_offset_emptied_line | the trim network's gate lines are held in power-down and lose about 5 mV a millisecond at fast. After a power-down long enough to empty them, the offset recovers as an unheld line does: 26.5 us at fast (code 63) and 21.9 us at slow (code 0 after 1 ms of power-down) in a follower deck of the schematic outside CI, against the 20 us of wake_offset (doc/design-notes.md, note 33). The pd bench holds 16 us of power-down, which the held lines ride out, and has no case of the emptied line yet. |
 | offset_cal_centred | the largest calibrated offset over 20 draws a corner is 0.214 mV at fast, draw 5, against the project's 0.20 mV (trimdc, every block extracted, CI of 3d5e844, and the same in the CI of 40d7a39). The other 59 draws gave at most 0.124 mV in the CI of 3d5e844. That draw's untrimmed offset (0.33 mV) lands on the M-2M's major carry, whose step from c = 31 to 32 is 0.593 mV there against 0.47 mV nominal, so the words (31, h = 1) and (32, h = 0) lie 0.358 mV apart against the half step's 0.235 mV. The search keeps the residual below that gap (+0.214 mV at c = 31, h = 1), while c = 32, h = 0 would give -0.144 mV (doc/design-notes.md, note 40). No fix has been tried yet. The specification's 1.5 mV is met on every draw. |
-| ci_time | `bash .ci/run` took 2746 s on 8 cores on a clean clone of 40d7a39 (2644 s for 7e95d35), over its 1800 s. The whole DAC's spec check took 1822 s, bound by the cores, and its faults' check 908 s, which waits on the model run at slow of the fault ladder_leg_one_unit (doc/design-notes.md, note 38). |
+| ci_time | `bash .ci/run` took 6110 s on 8 cores on a clean clone of d8e7ada, over its 1800 s, on a machine where each drawn block's own sign-off took 1.2 to 2.5 times as long as in the CI of 40d7a39 (2746 s there). The whole DAC's spec check took 3967 s, bound by the cores and ending on the model bench at slow (26 minutes), and its faults' check 2113 s, which waits on the model run at slow of the fault ladder_leg_one_unit (28 minutes; doc/design-notes.md, notes 38 and 42). |
 
 The buffer's unity-gain frequency from code 16 up, which sets the calibration's integration gain,
 the settling and the supply rejection, is at least 3.94 MHz at every corner and 3.11 MHz at slow

@@ -626,4 +626,6 @@ are on the extracted core unless they say otherwise.
 - Cause: at slow the deck's operating points above the hand-over go through the 300 us transient
   fallback of note 38. The same deck with the fault's patch, in the faults' check with fewer runs
   beside it, finished in 18.2 minutes on that machine.
-- Fix: the bench's time-out is 40 minutes, as dacmain's. No deck changed.
+- Fix: the bench's time-out is 40 minutes, as dacmain's. No deck changed. `bash .ci/run` on a
+  clean clone of d8e7ada on the same machine: exit 0 in 6110 s, the model bench at slow 26 minutes,
+  every row's status as in the CI of 40d7a39, fault ladder_leg_one_unit caught.
