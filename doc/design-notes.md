@@ -618,7 +618,7 @@ are on the extracted core unless they say otherwise.
 
 ## 42. The model bench at slow ran past its 20 minutes
 - Seen: `bash .ci/run` on a clean clone of 5526133 (documents and scripts/curves.py alone changed
-  since 40d7a39), on a machine where every drawn block's own sign-off took 1.8 to 2.7 times as long
+  since 40d7a39), on a machine where every drawn block's own sign-off took 1.5 to 2.9 times as long
   as in the CI of 40d7a39 (eu_core 145 s against 50, eu_ladder 373 s against 173): the model
   bench's transistor deck at slow had not finished after the bench's 20 minutes, so model_agree,
   model_inl and model_dnl gave no value, fault ladder_leg_one_unit could catch nothing, and the run
