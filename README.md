@@ -200,14 +200,15 @@ Two commands do all the set-up on a fresh machine of this kind:
     bash .ci/run     # installs what it uses, builds, runs the tests and the whole sign-off
                      # (`make check`); fails on SIGNOFF FAIL or ERROR
 
-`make main` takes three to eight minutes: 185 s on a clean clone of commit 40d7a39 with an empty HOME
-on 8 cores, and 442 s for commit f2e47ff on the slower machine of the CI of d8e7ada, with the same figures. It installs NumPy and pytest, compiles the controller, draws every block and runs
+`make main` takes three to eight minutes: 185 s on a clean clone of commit 40d7a39 with an empty
+HOME on 8 cores, and 442 s for commit f2e47ff on the slower machine of the CI of d8e7ada, with the
+same figures. It installs NumPy and pytest, compiles the controller, draws every block and runs
 dacmain twice at tt on their extractions, as it stands and with VDD 3.6 V and DVDD 1.08 V (the case
 of the row function_vdd_high_dvdd_low). Each run prints one line of figures, which were done_cycles
 9, trim_moves 0, trim_word 31, offset_cal_mv 0.0896, idd_ua 382 and code_err_lsb 0.026 in the first
-run. A line follows for each row of dacmain at those runs, each "met on the schematic" in
-signoff's words (the kit's standard cells that buffer the controller's outputs come from the kit's
-SPICE), and signoff's closing line "Not a sign-off". The target sets the ripple to zero, so the row
+run. A line follows for each row of dacmain at those runs, each "met on the schematic" in signoff's
+words (the kit's standard cells that buffer the controller's outputs come from the kit's SPICE), and
+signoff's closing line "Not a sign-off". The target sets the ripple to zero, so the row
 offset_ripple is printed there without its ripple.
 
 `bash .ci/run` on a clean clone of commit 40d7a39 with an empty HOME passed (exit 0) in 2746 s on
